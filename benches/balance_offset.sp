@@ -24,5 +24,6 @@ let vcf_error_mv = (vcf_null - vin/2)*1000
 let vcf_setpoint_error_mv = (vcf_null - vcf_target)*1000
 let dda_gain = -13*vd_slope
 print vcf_error_mv vcf_setpoint_error_mv dda_gain
+rusage time
 .endc
 .end

@@ -15,5 +15,6 @@ let q4_vds_v = abs(v(cfn) - v(pgnd))
 let cfp_v = v(cfp)
 let cfn_v = v(cfn)
 print q1_vds_v q2_vds_v q3_vds_v q4_vds_v cfp_v cfn_v
+rusage time
 .endc
 .end

@@ -21,4 +21,5 @@ meas ac dc_loop_phase find loop_phase at=1k
 let phase_margin_deg = 180 + phase_at_crossover
 let crossover_mhz = crossover_hz/1e6
 print phase_margin_deg crossover_mhz dc_loop_gain dc_loop_phase
+rusage time
 .endc

@@ -12,5 +12,6 @@ setplot noise2
 let vout_noise_uvrms = 1.5*inoise_total*1e6
 let input_noise_uvrms = inoise_total*1e6
 print vout_noise_uvrms input_noise_uvrms
+rusage time
 .endc
 .end
