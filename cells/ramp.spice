@@ -44,32 +44,22 @@ xdrvn discharge qb AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
 xdrvp discharge qb VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
 xdis RAMP discharge AGND AGND sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* charge current, four stacked units (1.25 uA)
-xchg1 chg1 IBIAS VCTL VCTL sg13_lv_pmos w=1u l=1u ng=1
-xchg2 chg2 IBIAS chg1 VCTL sg13_lv_pmos w=1u l=1u ng=1
-xchg3 chg3 IBIAS chg2 VCTL sg13_lv_pmos w=1u l=1u ng=1
-xchg4 RAMP IBIAS chg3 VCTL sg13_lv_pmos w=1u l=1u ng=1
+* charge current, 1.25 uA from one long device on the IBIAS gate
+* L 4.3u gives the current of four stacked 1u/1u units within 2 % at tt, ss -20 C and ff 85 C, in one device.
+xchg RAMP IBIAS VCTL VCTL sg13_lv_pmos w=1u l=4.3u ng=1
 xcramp RAMP AGND cap_cmim w=36.4e-6 l=36.4e-6
 
-* Schmitt threshold reference, eight stacked units (0.62 uA) into rppd
+* Schmitt threshold reference, 0.62 uA into rppd (L 8.6u matches eight stacked units within 2 %)
 * The trip sits near 0.24 V because the discharge runs on for about 3 ns of Schmitt and latch delay and ends near 0.15 V.
 * We reference it to a mirrored current in rppd rather than to VCTL/2 less a PMOS threshold, which we estimate would fall to about 0.05 V at 1.08 V and -20 C.
-xref1 ref1 IBIAS VCTL VCTL sg13_lv_pmos w=1u l=1u ng=1
-xref2 ref2 IBIAS ref1 VCTL sg13_lv_pmos w=1u l=1u ng=1
-xref3 ref3 IBIAS ref2 VCTL sg13_lv_pmos w=1u l=1u ng=1
-xref4 ref4 IBIAS ref3 VCTL sg13_lv_pmos w=1u l=1u ng=1
-xref5 ref5 IBIAS ref4 VCTL sg13_lv_pmos w=1u l=1u ng=1
-xref6 ref6 IBIAS ref5 VCTL sg13_lv_pmos w=1u l=1u ng=1
-xref7 ref7 IBIAS ref6 VCTL sg13_lv_pmos w=1u l=1u ng=1
-xref8 lowref IBIAS ref7 VCTL sg13_lv_pmos w=1u l=1u ng=1
+xref lowref IBIAS VCTL VCTL sg13_lv_pmos w=1u l=8.6u ng=1
 xrref lowref AGND AGND rppd w=0.5e-6 l=695e-6
 xcref lowref AGND cap_cmim w=25.7e-6 l=25.7e-6
 
 * Schmitt trigger, PMOS pair with cross-coupled loads for hysteresis
 * pair gm/ID 13 at L 0.5u, 1.25 uA/um (sg13_lv_pmos table), loads gm/ID 13 at L 0.5u, 5 uA/um (sg13_lv_nmos table)
-* tail, two units
-xstail1 stail IBIAS VCTL VCTL sg13_lv_pmos w=1u l=1u ng=1
-xstail2 stail IBIAS VCTL VCTL sg13_lv_pmos w=1u l=1u ng=1
+* tail, two IBIAS units (10 uA)
+xstail stail IBIAS VCTL VCTL sg13_lv_pmos w=2u l=1u ng=2
 xsinr sleft RAMP stail stail sg13_lv_pmos w=4u l=0.5u ng=1
 xsinl sright lowref stail stail sg13_lv_pmos w=4u l=0.5u ng=1
 xsdl sleft sleft AGND AGND sg13_lv_nmos w=1u l=0.5u ng=1
@@ -80,8 +70,18 @@ xsol smirror sleft AGND AGND sg13_lv_nmos w=0.5u l=0.5u ng=1
 xsor sout sright AGND AGND sg13_lv_nmos w=0.5u l=0.5u ng=1
 xsml smirror smirror VCTL VCTL sg13_lv_pmos w=1u l=0.25u ng=1
 xsmr sout smirror VCTL VCTL sg13_lv_pmos w=1u l=0.25u ng=1
-xrstn resetb sout AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
-xrstp resetb sout VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
+
+* reset buffer, three minimum inverters
+* The mirror output rises at only about 0.3 V/ns, so the first inverter's own edge is held to about
+* 1.5 V/ns by 45 fF. Without it the inverter, the latch and the discharge switch all flipped inside one
+* maximum step, and the transient stopped with "timestep too small" (see the design notes).
+xrst1n rst1 sout AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrst1p rst1 sout VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
+xcrst1 rst1 AGND cap_cmim w=5.5e-6 l=5.5e-6
+xrst2n rst2 rst1 AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrst2p rst2 rst1 VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
+xrst3n resetb rst2 AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrst3p resetb rst2 VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
 
 * estimated wire load
 cwire_ramp RAMP AGND 20f
