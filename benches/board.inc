@@ -24,7 +24,8 @@ lpkg_cfn cfn_b cfn_pkg 0.5n
 rpkg_cfn cfn_pkg cfn 15m
 
 * flying capacitor, 2.2 uF, 10 mOhm, 0.4 nH
-ccf cfp_b cf_esr 2.2u
+.param cf_bench=2.2u
+ccf cfp_b cf_esr {cf_bench}
 rcf cf_esr cf_esl 10m
 lcf cf_esl cfn_b 0.4n
 
@@ -38,7 +39,8 @@ rdcr lout_dcr vout 50m
 rcore sw_b vout 1.66k
 
 * output capacitor, 10 uF, 5 mOhm, 0.4 nH
-cout vout cout_esr 10u
+.param cout_bench=10u
+cout vout cout_esr {cout_bench}
 rcout cout_esr cout_esl 5m
 lcout cout_esl 0 0.4n
 

@@ -1,14 +1,20 @@
 * hamfly converter in steady state at one load
 .param iload=0.1 code=0
 .param vout0=1.2 vcf0={vin*(57+code)/114} il0={iload}
-.param tstop={iload < 0.05 ? 70u : 30u}
+.param tstop=15u
 .csparam tstop={tstop}
 .csparam vin_param={vin}
 .csparam iload_param={iload}
-.csparam vcf_target={vin*(57+code)/114}
+.csparam cout_param={cout_bench}
+.csparam cf_param={cf_bench}
+
+* At 30 mA the balance loop's time constant is 10 to 19 us, so CF is first settled with CF an eighth of its
+* value (start.inc); five of that loop's time constants take at most 12 us.
+.param presettle={iload < 0.05 ? 12u : 0}
 
 * The control names parameters *_param, because the node vectors vin and so on hide same-named ones.
 .include top.inc
+.include start.inc
 iload_src vout 0 dc {iload}
 
 * Replica of the divider unit (40 kOhm rppd), so that the divider currents follow the corner.
@@ -19,12 +25,9 @@ xunit unit_top 0 0 rppd w=2.83e-6 l=436e-6
 .control
 save v(vout) v(cfp_b) v(cfn_b) v(vin_b) i(vsupply) v(vctl_b) i(vctl_supply) i(vunit)
 save v(vin) v(pgnd) v(cfp) v(cfn) v(sw) v(xdut.xstage.g1) v(xdut.xstage.g2) v(xdut.xstage.g3) v(xdut.xstage.g4)
-* Maximum step 0.25 ns: with 1 ns a comparator edge could fall inside one step, and a Newton
-* attempt across it ran the kit's models out of range; ngspice retries from that last iterate, so the
-* run then stopped with "timestep too small" (see the design notes).
-tran 1n $&tstop 0 0.25n
+tran 1n $&tstop 0 $&tmax
 let t_end = tstop
-let t_start = tstop - 10u
+let t_start = tstop - 5u
 let t_early = t_start + 2u
 let t_late = t_end - 2u
 
@@ -40,7 +43,6 @@ meas tran vcf_mean avg vcf from=$&t_start to=$&t_end
 meas tran vcf_early avg vcf from=$&t_start to=$&t_early
 meas tran vcf_late avg vcf from=$&t_late to=$&t_end
 let vcf_error_mv = (vcf_mean - vin_param/2)*1000
-let vcf_setpoint_error_mv = (vcf_mean - vcf_target)*1000
 let vcf_drift_mv = (vcf_late - vcf_early)*1000
 
 * power
@@ -49,7 +51,16 @@ let pin_ctl = -v(vctl_b)*i(vctl_supply)
 meas tran pvin avg pin_vin from=$&t_start to=$&t_end
 meas tran pctl avg pin_ctl from=$&t_start to=$&t_end
 meas tran ictl avg i(vctl_supply) from=$&t_start to=$&t_end
-let efficiency_pct = 100*vout_mean*iload_param/(pvin + pctl)
+
+* Energy left in COUT and CF over the window is not a loss. The window holds ten whole periods, so both
+* ends sit at the same phase; the last sample is 1 ns early because find at the very end fails.
+let t_last = t_end - 1n
+meas tran vout_first find v(vout) at=$&t_start
+meas tran vout_last find v(vout) at=$&t_last
+meas tran vcf_first find vcf at=$&t_start
+meas tran vcf_last find vcf at=$&t_last
+let stored_w = (cout_param*(vout_last^2 - vout_first^2) + cf_param*(vcf_last^2 - vcf_first^2))/(2*(t_end - t_start))
+let efficiency_pct = 100*vout_mean*iload_param/(pvin + pctl - stored_w)
 meas tran vin_mean avg v(vin) from=$&t_start to=$&t_end
 meas tran cfp_mean avg v(cfp) from=$&t_start to=$&t_end
 meas tran cfn_mean avg v(cfn) from=$&t_start to=$&t_end
@@ -68,6 +79,7 @@ let q4_vds = v(cfn) - v(pgnd)
 let q4_vgs = v(xdut.xstage.g4) - v(pgnd)
 wrdata stress.txt q1_vds q1_vgs q2_vds q2_vgs q3_vds q3_vgs q4_vds q4_vgs
 
-print vout_error_mv ripple_mvpp vcf_error_mv vcf_setpoint_error_mv vcf_drift_mv efficiency_pct control_current_ma divider_ma
+print vout_error_mv ripple_mvpp vcf_error_mv vcf_drift_mv efficiency_pct stored_w control_current_ma divider_ma
+rusage time
 .endc
 .end

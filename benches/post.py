@@ -37,7 +37,7 @@ def balance_step(folder):
             "vout_excursion_mv": swing * 1e3}
 
 
-WINDOW = 10e-6
+WINDOW = 5e-6  # the converter deck's measured window
 SWITCHES = ("q1", "q2", "q3", "q4")
 
 

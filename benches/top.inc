@@ -5,6 +5,14 @@
 .include board.inc
 .include settled.inc
 
+* transient settings of every converter bench
+* Maximum step 0.24 ns. With 1 ns a comparator edge could fall inside one step, and a Newton attempt
+* across it ran the kit's models out of range. With 0.25 ns the clock corners (2, 248 and 500 ns apart)
+* sat on the grid of maximum steps: a quiet run of such steps once ended 4e-16 s short of a corner, and
+* the steps after the corner, each a tenth of that sliver, never converged (see the design notes).
+.csparam tmax=0.24n
+.option klu
+
 xdut vin pgnd cfp cfn sw fb vctl agnd vref ibias clk code2 code1 code0 en hamfly
 
 * reference and bias

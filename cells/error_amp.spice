@@ -3,8 +3,7 @@
 .subckt error_amp FB VREF VC SUM SUMG IBIAS VCTL AGND
 
 * bias master, two units (gm/ID 5.5 at L 1u, 4.9 uA/um, sg13_lv_pmos table)
-xmaster1 IBIAS IBIAS VCTL VCTL sg13_lv_pmos w=1u l=1u ng=1
-xmaster2 IBIAS IBIAS VCTL VCTL sg13_lv_pmos w=1u l=1u ng=1
+xmaster IBIAS IBIAS VCTL VCTL sg13_lv_pmos w=2u l=1u ng=2
 
 * feedback divider, 150k over 300k in 50k segments
 xrtop1 FB div1 AGND rppd w=0.5e-6 l=98e-6
@@ -42,13 +41,8 @@ xc2 VC SUM cap_cmim w=31.5e-6 l=31.5e-6
 xbias nbias IBIAS VCTL VCTL sg13_lv_pmos w=1u l=1u ng=1
 xnbias nbias nbias AGND AGND sg13_lv_nmos w=8u l=2u ng=1
 
-* tail, six units (30 uA)
-xtail1 tail nbias AGND AGND sg13_lv_nmos w=8u l=2u ng=1
-xtail2 tail nbias AGND AGND sg13_lv_nmos w=8u l=2u ng=1
-xtail3 tail nbias AGND AGND sg13_lv_nmos w=8u l=2u ng=1
-xtail4 tail nbias AGND AGND sg13_lv_nmos w=8u l=2u ng=1
-xtail5 tail nbias AGND AGND sg13_lv_nmos w=8u l=2u ng=1
-xtail6 tail nbias AGND AGND sg13_lv_nmos w=8u l=2u ng=1
+* tail, six times the diode (30 uA)
+xtail tail nbias AGND AGND sg13_lv_nmos w=48u l=2u ng=6
 
 * input pair, large area for flicker noise (gm/ID 16 at L 2u, 0.84 uA/um, sg13_lv_nmos table)
 xinn mirror SUMG tail AGND sg13_lv_nmos w=20u l=2u ng=4
@@ -60,15 +54,7 @@ xload2 stage1 mirror VCTL VCTL sg13_lv_pmos w=40u l=2u ng=4
 
 * second stage, 45 uA, same current density as the load
 xcs VC stage1 VCTL VCTL sg13_lv_pmos w=120u l=2u ng=12
-xsink1 VC nbias AGND AGND sg13_lv_nmos w=8u l=2u ng=1
-xsink2 VC nbias AGND AGND sg13_lv_nmos w=8u l=2u ng=1
-xsink3 VC nbias AGND AGND sg13_lv_nmos w=8u l=2u ng=1
-xsink4 VC nbias AGND AGND sg13_lv_nmos w=8u l=2u ng=1
-xsink5 VC nbias AGND AGND sg13_lv_nmos w=8u l=2u ng=1
-xsink6 VC nbias AGND AGND sg13_lv_nmos w=8u l=2u ng=1
-xsink7 VC nbias AGND AGND sg13_lv_nmos w=8u l=2u ng=1
-xsink8 VC nbias AGND AGND sg13_lv_nmos w=8u l=2u ng=1
-xsink9 VC nbias AGND AGND sg13_lv_nmos w=8u l=2u ng=1
+xsink VC nbias AGND AGND sg13_lv_nmos w=72u l=2u ng=9
 
 * Miller compensation with nulling resistor
 xcc stage1 miller cap_cmim w=29e-6 l=29e-6

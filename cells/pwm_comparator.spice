@@ -2,13 +2,8 @@
 
 .subckt pwm_comparator INP INN OUT IBIAS VCTL AGND
 
-* tail, six units (30 uA)
-xtail1 tail IBIAS VCTL VCTL sg13_lv_pmos w=1u l=1u ng=1
-xtail2 tail IBIAS VCTL VCTL sg13_lv_pmos w=1u l=1u ng=1
-xtail3 tail IBIAS VCTL VCTL sg13_lv_pmos w=1u l=1u ng=1
-xtail4 tail IBIAS VCTL VCTL sg13_lv_pmos w=1u l=1u ng=1
-xtail5 tail IBIAS VCTL VCTL sg13_lv_pmos w=1u l=1u ng=1
-xtail6 tail IBIAS VCTL VCTL sg13_lv_pmos w=1u l=1u ng=1
+* tail, six IBIAS units (30 uA)
+xtail tail IBIAS VCTL VCTL sg13_lv_pmos w=6u l=1u ng=6
 
 * input pair, wide for a low VSG at 0.5 V inputs (1.5 uA/um at L 0.25u, gm/ID 13 to 20 between the L 0.5u and 0.13u points of the sg13_lv_pmos table)
 xinp diode INP tail tail sg13_lv_pmos w=10u l=0.25u ng=2
@@ -21,12 +16,7 @@ xload2 stage1 diode AGND AGND sg13_lv_nmos w=2.5u l=0.25u ng=1
 * second stage, 30 uA
 * The gain device is narrower than the load density calls for. This nulls the systematic offset at 0.26 V (0.15 mV), which is worth 3 ns of delay on the 0.6 mV/ns ramp.
 xgain stage2 stage1 AGND AGND sg13_lv_nmos w=4u l=0.25u ng=1
-xsrc1 stage2 IBIAS VCTL VCTL sg13_lv_pmos w=1u l=1u ng=1
-xsrc2 stage2 IBIAS VCTL VCTL sg13_lv_pmos w=1u l=1u ng=1
-xsrc3 stage2 IBIAS VCTL VCTL sg13_lv_pmos w=1u l=1u ng=1
-xsrc4 stage2 IBIAS VCTL VCTL sg13_lv_pmos w=1u l=1u ng=1
-xsrc5 stage2 IBIAS VCTL VCTL sg13_lv_pmos w=1u l=1u ng=1
-xsrc6 stage2 IBIAS VCTL VCTL sg13_lv_pmos w=1u l=1u ng=1
+xsrc stage2 IBIAS VCTL VCTL sg13_lv_pmos w=6u l=1u ng=6
 
 * output buffer, tapered
 xinv1n buf1 stage2 AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
