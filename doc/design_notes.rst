@@ -72,6 +72,15 @@ Start from initial conditions
 Simulation time
    The first whole-converter run cost 76 CPU seconds per simulated microsecond at reltol = 1e-4. At reltol = 1e-3 it costs about 26, with mean output and CF voltages within 0.1 mV of the tighter run.
 
+Cost of the sign-off
+   The whole sign-off of the first circuit took 706 CPU-minutes. Every deck now prints ``rusage time`` before each ``reset`` and at its end, and ``scripts/ngspice_cost.py`` sums those lines over the run logs, which ``.ci/run`` prints. A 1.5 us run at tt and 200 mA, read with ``rusage`` and perf, shows where the time goes. Evaluating the PSP model takes 54 % of the CPU and the matrix load 83 %. Each period holds about 2000 points at the maximum step and about 1200 more in six edge events: each ramp reset takes about 65 steps and each power-stage commutation 250 to 350 steps over 9 to 14 ns. A further 17 % of the attempted points are rejected, and a point takes 3.2 Newton iterations on average.
+
+   The changes that cut the cost, with no tolerance eased: KLU instead of Sparse 1.3 for the transients (78.9 against 99.7 s on that run, with the same 35.9k iterations); unit devices in parallel merged into one device of the same width in the comparators and the error amplifier, and the ramp's stacked mirror units into one long device (30 fewer PSP instances); VC started from the ramp range that a 0.52 us first run measures, with a loss of 1.43 Ohm and a delay of 2.2 % of duty fitted to the tt runs, so that the 100 and 200 mA runs settle within 10 us instead of 20 to 30; at 30 mA, CF settled first for 12 us with CF at an eighth of its value; 5 us windows; the load step at 4 us in a 28 us run; the code step judged in the DC balance bench; and the lock's duplicate runs gone.
+
+   The 30 mA presettle deserves a word. With the real CF the balance loop's time constant at 30 mA is 10 to 19 us, and five of them cost 50 to 95 us of a transient. With CF at an eighth of its value the same loop settles eight times faster. The measured run then starts CF where it settled and runs 15 us with the real CF, and it prints the drift across its window. At tt the presettle gave +46.4 mV of CF error and the measured run +48.0 mV, drifting by +1.1 mV across its window.
+
+   A start from the ideal duty alone cost run time. At 200 mA and tt VC started 30 mV low, the output fell 34 mV, and it was still 12 mV low after 15 us, because the Type III network's zeros near 40 kHz leave a tail of about 7.5 us. The efficiency over a 5 us window also counts the energy left in COUT and CF between its ends, since 1 mV of output drift over the window alone is 2 % of the output power at 100 mA.
+
 Timestep too small at switching edges
    The converter, load-step and balance-step transients stopped with "timestep too small" a few microseconds into most runs. In the runs that saved every node, the last accepted points all sat at the start of a PWM comparator edge: the comparator's second stage was halfway through its swing and its first inverter had just begun to move, while the step was still at the 1 ns maximum. The next 1 ns attempt did not converge, and neither did the 13 attempts that followed, each an eighth of the one before, down to 1.25e-21 s; ``rusage`` counted 1414 iterations at that last time point, which is the full 100 iterations of every attempt. At the same moment the kit's resistor model printed "voltage is greater than specified by vmax" for rppd instances all over the chip (balance core, ramps, error amplifier), so that first failed iterate had put node voltages far outside their range. In the ngspice source read for this (the transient loop and the OSDI load routine), a retry after a failed attempt starts from the last iterate, and the OSDI models, which the kit uses for PSP and rppd, are evaluated at it rather than at a prediction from the accepted history as the built-in models are. So no retry could recover. The node that ngspice names at the end (the CIN node or the PGND package node) is only where the last test failed.
 
@@ -79,8 +88,14 @@ Timestep too small at switching edges
 
    Ruled out on the way: the failure did not depend on the linear solver (KLU and Sparse 1.3 stopped at the same time point to five digits), and valgrind found no read of uninitialised memory in the first 20 ns. A shunt capacitance on every node, looser tolerances and the new control-rail decoupling, each with the 1 ns maximum step, moved the failure without removing it. Earlier trials (plain resistors for the dampers, no package inductance, 200 fF on D1 and D2, trapezoidal integration) had done the same.
 
-Timestep too small, remaining stops (open)
-   With the 0.25 ns maximum step, 2 of the 20 transient runs of the whole sign-off run still stopped: the 30 mA converter run at tt at 43.5 us of 70 us, and the slow load-step run at 14.3 us, just before its step. Both were rerun from the sign-off decks with every circuit node saved, and both stopped at the same time points. They are the same kind as before: 1313 iterations at the last time point, so 13 attempts each of 100 iterations, and rppd range warnings. But here the step was already down to 90 to 120 ps. In both, a ramp's reset latch was flipping (its qb node rising at more than 2 V/ns, the Schmitt output rising) in the same step as the power stage answered a comparator edge (the Q4 gate falling at tt, the Q3 gate falling at slow). So a regenerative latch on the control rail and a power-stage commutation share one step. One trial copy at the slow corner and 200 mA stopped differently, with two attempts at the minimum step and no warnings. The cause of these stops is not removed yet.
+Timestep too small, the remaining stops
+   With the 0.25 ns maximum step, 2 of the 20 transient runs of the whole sign-off still stopped: the 30 mA converter run at tt at 43.5 us of 70 us, and the slow load-step run at 14.3 us. Three causes were found, each from a rerun of a stopped deck with every node saved over its last tens of nanoseconds.
+
+   The first is a slow edge in front of high-gain logic. In the tt 30 mA deck the ramp's Schmitt output, a current-mirror node, rose at about 0.3 V/ns and drove the reset input of the ramp's latch through one inverter. The step grew to 90 ps while that input crept towards the latch's trip point, and the next step had to take the inverter, the latch, the discharge switch and, at the same moment, the Q4 gate edge of the power stage. That attempt did not converge, and the rppd models printed "voltage is greater than specified by vmax" in the dead-time delays of the power stage, so the failed iterate lay far outside the circuit's range. A three-inverter buffer alone moved the stop: in the tt balance-step deck the same chain, now four stages long, flipped inside one 0.24 ns step at 3.51 us with nothing else moving. The fix holds the first inverter's edge near 1.5 V/ns with 45 fF of cap_cmim, so the step control sees it coming and shortens the steps before the rest of the chain moves. The power stage's dead-time delays have the same shape (a 3 ns RC edge into a minimum inverter) and got the same 45 fF. The dead time grows by about 0.3 ns in both paths alike.
+
+   The second is the bench clock. Its corners lie 2, 248 and 500 ns apart, all whole multiples of the old 0.25 ns maximum step. In the tt balance-step deck a quiet run of maximum steps ended 4.3e-16 s short of a clock corner at 19.005 us. ngspice took that sliver as a step, and after a corner it limits the next step to a tenth of the previous one, so the steps fell to 6e-17 s and below. Over such steps the microfarad board capacitors leave the matrix without a usable solution, and every retry failed ("trouble with node pgnd_pkg"). The maximum step is now 0.24 ns, off that grid, and no larger than before.
+
+   The third is what turns one failed attempt into a stop. A retry starts from the last iterate of the failed attempt, and the kit's OSDI models are evaluated there, so once an attempt has run far out of range no shorter step recovers. This is how ngspice works with these models, and the two fixes above act on the attempts that fail, not on the retries. Setting itl4 = 10 instead of 100 gave the same stop at the same time to six digits; in the ngspice source read for this, the Newton loop raises any limit under 100 to 100, so the limit was not a cause.
 
 Ripple at the slow corner
    At the slow corner, 200 mA and VIN 3.0 V, the converter ran but the output rippled 35.1 mV pp and sat 18.5 mV low, with 72.3 % efficiency. Over the last 20 periods Q1 was on for 242 to 313 ns and Q2 for 34 to 374 ns of each 500 ns period (read from their gate voltages), where the tt run holds 219 and 220 ns, so each phase needs a duty near 0.5 and the phases no longer alternate evenly. The cause is the series drop, not a weak switch alone. An operating point of the switches at 50 mV and a gate drive of VIN/2 gives 0.50 Ohm for both at tt, and 0.54 Ohm for Q3 and Q4 and 0.61 Ohm for Q1 and Q2 at ss and -20 C. Two switches, the inductor and the pads in series put about 0.24 V on top of the 1.2 V output at 200 mA, so SW must average about 1.44 V. SW is at VIN/2 for twice the duty D of each switch, so D = 1.44/3.0 = 0.48, next to the 0.5 where the two phases meet and the three-level operation changes its region (row 5 of the design review table names this case). Not fixed yet: lower switch resistance moves D away from 0.5, and the modulator must in any case handle D at and above 0.5.

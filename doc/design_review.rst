@@ -48,8 +48,8 @@ First review
    * - 7
      - The balance time constant at 30 mA is 10 to 15 us, so a 30 us run hides part of the CF error.
      - minor
-     - The 30 mA run lasts 70 us and prints the VCF drift across its 10 us window.
-     - ``converter`` at 30 mA prints ``vcf_drift_mv``.
+     - At 30 mA the converter bench first settles CF with CF at an eighth of its value, where five time constants of the balance loop take at most 12 us, and then runs the measured transient from that state with the real CF. It prints the VCF drift across its 5 us window.
+     - ``converter`` at 30 mA prints ``vcf_presettled`` and ``vcf_drift_mv``.
    * - 8
      - Package and ESR steps make the on-chip CF ripple about 45 mV peak to peak, so about 19 mV reaches VTH1 - VTH2 at a DDA gain of 30.
      - minor
@@ -87,4 +87,55 @@ Second review
      - Codes 001 to 111 were undefined, and reading VT as the CF set-point gives the wrong direction, because the loop sets VCF = VIN - VT.
      - minor
      - ``vt_string`` gives VT = VIN (57 - k)/114 for code k, so VCF = VIN (57 + k)/114 and each step raises VCF by VIN/114. The code table is in the datasheet section of the README.
-     - ``converter`` at code 4 (project row ``vcf_code_step``).
+     - ``balance_offset`` at code 4, a DC run at the real tap voltages (project row ``vcf_code_step``).
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed by rerunning the whole sign-off on a clean clone and reading every cell, bench and run folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A converter transient cost about 48 CPU-seconds per simulated microsecond, and the whole sign-off 706 CPU-minutes, against a CI of 120 minutes that may run on two cores.
+     - serious
+     - Duplicate runs removed by the lock. KLU for the transients, merged unit devices, VC started from the measured ramp range, CF presettled at 30 mA, 5 us windows, the code step in a DC bench. Not closed yet: see the cost section of the design notes.
+     - ``.ci/run`` prints the ngspice CPU minutes summed from every run log, and the wall time.
+   * - 14
+     - Transients stopped with "timestep too small" (tt 30 mA converter at 43.5 us, slow load step at 14.3 us).
+     - serious
+     - Two causes were found and removed. The ramp's reset latch is fed through a three-inverter buffer, and the maximum step is 0.24 ns so that the clock corners no longer lie on its grid.
+     - Every transient row at every corner.
+   * - 15
+     - Slow corner, 3.0 V, 200 mA: D near 0.48, phases stop alternating, ripple 35.1 mV pp.
+     - serious
+     - Not fixed yet.
+     - ``ripple`` at slow, listed in ``signoff/pending``.
+   * - 16
+     - Systematic CF error at 30 mA of -38 to -44 mV at slow and fast, against a 25 mV budget.
+     - serious
+     - Not fixed yet. The tt run, which now completes, gives about +48 mV.
+     - ``vcf_error`` with its drift.
+   * - 17
+     - Peak Vds of 2.90 V at slow against 3.0 V.
+     - minor
+     - Not changed yet, since the power stage is unchanged.
+     - ``switch_vds_stress`` and its goal.
+   * - 18
+     - The EN-low operating point converged only through ngspice's transient fallback.
+     - minor
+     - Not fixed yet.
+     - ``enable_low``.
+   * - 19
+     - The error amplifier's offset under mismatch is not judged.
+     - minor
+     - Not built yet.
+     - Listed in ``signoff/pending``.
+
