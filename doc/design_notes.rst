@@ -77,7 +77,9 @@ Cost of the sign-off
 
    The changes that cut the cost, with no tolerance eased: KLU instead of Sparse 1.3 for the transients (78.9 against 99.7 s on that run, with the same 35.9k iterations); unit devices in parallel merged into one device of the same width in the comparators and the error amplifier, and the ramp's stacked mirror units into one long device (30 fewer PSP instances); VC started from the ramp range that a 0.52 us first run measures, with a loss of 1.43 Ohm and a delay of 2.2 % of duty fitted to the tt runs, so that the 100 and 200 mA runs settle within 10 us instead of 20 to 30; at 30 mA, CF settled first for 12 us with CF at an eighth of its value; 5 us windows; the load step at 4 us in a 28 us run; the code step judged in the DC balance bench; and the lock's duplicate runs gone.
 
-   The 30 mA presettle deserves a word. With the real CF the balance loop's time constant at 30 mA is 10 to 19 us, and five of them cost 50 to 95 us of a transient. With CF at an eighth of its value the same loop settles eight times faster. The measured run then starts CF where it settled and runs 15 us with the real CF, and it prints the drift across its window. At tt the presettle gave +46.4 mV of CF error and the measured run +48.0 mV, drifting by +1.1 mV across its window.
+   The 30 mA presettle deserves a word. With the real CF the balance loop's time constant at 30 mA is 10 to 19 us, and five of them cost 50 to 95 us of a transient. With CF at an eighth of its value the same loop settles eight times faster. The measured run then starts CF where it settled and runs 15 us with the real CF, and it prints the drift across its window. In a trial run at tt (before the 45 fF below) the presettle gave +46.4 mV of CF error and the measured run +48.0 mV, drifting by +1.1 mV across its window. In the whole sign-off run the drift across the window was -3.1 (tt), +3.8 (slow) and -2.5 mV (fast) at 30 mA.
+
+   After these changes the whole sign-off run took 226.4 CPU-minutes of ngspice and 38 minutes of wall time on 8 cores. That is still above the 200 CPU-minute goal. The load steps (28.5 us each), the 30 mA runs (27.5 us) and the balance steps (25.5 us) cost 17 to 20 CPU-minutes each, with eight runs sharing the machine. The levers left are the edge events of the power stage, which hold a third of the points, and a shorter load-step run once the slow corner settles well inside 20 us.
 
    A start from the ideal duty alone cost run time. At 200 mA and tt VC started 30 mV low, the output fell 34 mV, and it was still 12 mV low after 15 us, because the Type III network's zeros near 40 kHz leave a tail of about 7.5 us. The efficiency over a 5 us window also counts the energy left in COUT and CF between its ends, since 1 mV of output drift over the window alone is 2 % of the output power at 100 mA.
 
@@ -97,8 +99,14 @@ Timestep too small, the remaining stops
 
    The third is what turns one failed attempt into a stop. A retry starts from the last iterate of the failed attempt, and the kit's OSDI models are evaluated there, so once an attempt has run far out of range no shorter step recovers. This is how ngspice works with these models, and the two fixes above act on the attempts that fail, not on the retries. Setting itl4 = 10 instead of 100 gave the same stop at the same time to six digits; in the ngspice source read for this, the Newton loop raises any limit under 100 to 100, so the limit was not a cause.
 
+CF error at 30 mA moved with edge timing
+   The 45 fF on the first inverters after the slow edges (the ramp's reset buffer and the dead-time delays) moved the CF error at tt and 30 mA from +48.0 mV in a trial run to -57.6 mV in the whole sign-off run, and at fast it reached -105.4 mV against the 100 mV limit. The DDA's own null at tt is only +1.75 mV (``balance_offset`` at code 000), so the balance settles against a charge on CF that depends on the timing of the edges, not on the amplifier. At fast the DDA gain of 13.5 to 18.1 multiplies that error. Not found or fixed yet; it is the systematic CF error of the review of the first circuit.
+
+Junction areas
+   The cells give no as, ad, ps or pd. The kit's sg13_lv and sg13_hv subcircuits compute all four from w, ng, z1 and z2 when they are left at zero (read in the kit's model files, not checked in an operating-point print), and every device gives w and ng as drawn.
+
 Ripple at the slow corner
-   At the slow corner, 200 mA and VIN 3.0 V, the converter ran but the output rippled 35.1 mV pp and sat 18.5 mV low, with 72.3 % efficiency. Over the last 20 periods Q1 was on for 242 to 313 ns and Q2 for 34 to 374 ns of each 500 ns period (read from their gate voltages), where the tt run holds 219 and 220 ns, so each phase needs a duty near 0.5 and the phases no longer alternate evenly. The cause is the series drop, not a weak switch alone. An operating point of the switches at 50 mV and a gate drive of VIN/2 gives 0.50 Ohm for both at tt, and 0.54 Ohm for Q3 and Q4 and 0.61 Ohm for Q1 and Q2 at ss and -20 C. Two switches, the inductor and the pads in series put about 0.24 V on top of the 1.2 V output at 200 mA, so SW must average about 1.44 V. SW is at VIN/2 for twice the duty D of each switch, so D = 1.44/3.0 = 0.48, next to the 0.5 where the two phases meet and the three-level operation changes its region (row 5 of the design review table names this case). Not fixed yet: lower switch resistance moves D away from 0.5, and the modulator must in any case handle D at and above 0.5.
+   At the slow corner, 200 mA and VIN 3.0 V, the converter ran but the output rippled 35.1 mV pp and sat 18.5 mV low, with 72.3 % efficiency. Over the last 20 periods Q1 was on for 242 to 313 ns and Q2 for 34 to 374 ns of each 500 ns period (read from their gate voltages), where the tt run holds 219 and 220 ns, so each phase needs a duty near 0.5 and the phases no longer alternate evenly. The cause is the series drop, not a weak switch alone. An operating point of the switches at 50 mV and a gate drive of VIN/2 gives 0.50 Ohm for both at tt, and 0.54 Ohm for Q3 and Q4 and 0.61 Ohm for Q1 and Q2 at ss and -20 C. Two switches, the inductor and the pads in series put about 0.24 V on top of the 1.2 V output at 200 mA, so SW must average about 1.44 V. SW is at VIN/2 for twice the duty D of each switch, so D = 1.44/3.0 = 0.48, next to the 0.5 where the two phases meet and the three-level operation changes its region (row 5 of the design review table names this case). Not fixed yet: lower switch resistance moves D away from 0.5, and the modulator must in any case handle D at and above 0.5. The whole sign-off run of this stage gave 22.7 mV pp there, with the output 12.6 mV low and CF drifting 15 mV across the 5 us window.
 
 Start of the transient
    The bench released the current source that holds the inductor current in the operating point within 10 ps. In the same trial copy, that 20 A/ns step across the 0.25 nH package put on-chip PGND 4 V below ground and VIN 5.7 V above it for a few picoseconds. The source now ramps out over 2 ns while the drivers turn Q3 and Q4 on.

@@ -106,7 +106,7 @@ The first circuit was reviewed by rerunning the whole sign-off on a clean clone 
    * - 13
      - A converter transient cost about 48 CPU-seconds per simulated microsecond, and the whole sign-off 706 CPU-minutes, against a CI of 120 minutes that may run on two cores.
      - serious
-     - Duplicate runs removed by the lock. KLU for the transients, merged unit devices, VC started from the measured ramp range, CF presettled at 30 mA, 5 us windows, the code step in a DC bench. Not closed yet: see the cost section of the design notes.
+     - Duplicate runs removed by the lock. KLU for the transients, merged unit devices, VC started from the measured ramp range, CF presettled at 30 mA, 5 us windows, the code step in a DC bench. The whole sign-off now takes 226.4 CPU-minutes and 38 minutes on 8 cores, so the CPU goal is not met yet (see the cost section of the design notes).
      - ``.ci/run`` prints the ngspice CPU minutes summed from every run log, and the wall time.
    * - 14
      - Transients stopped with "timestep too small" (tt 30 mA converter at 43.5 us, slow load step at 14.3 us).
@@ -121,7 +121,7 @@ The first circuit was reviewed by rerunning the whole sign-off on a clean clone 
    * - 16
      - Systematic CF error at 30 mA of -38 to -44 mV at slow and fast, against a 25 mV budget.
      - serious
-     - Not fixed yet. The tt run, which now completes, gives about +48 mV.
+     - Not fixed yet. In the whole sign-off run after the transient fixes it is -57.6 mV at tt, +36.2 mV at slow and -105.4 mV at fast, outside the limit there; the design notes say why it moved.
      - ``vcf_error`` with its drift.
    * - 17
      - Peak Vds of 2.90 V at slow against 3.0 V.

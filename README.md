@@ -34,34 +34,37 @@ Q1 (VIN to CFP) and Q4 (CFN to PGND) follow D1, Q2 (CFP to SW) and Q3 (SW to CFN
 
 ## Results
 
-All figures come from the schematic, with estimated wire loads and no extracted layout, and nothing comes from a model yet. They were made by one whole `.ci/run` (which runs `make test`, so pytest and then `signoff run signoff/hamfly.toml`) on a clean clone of the commit that added the 0.25 ns maximum step and the control-rail decoupling. That run ended SIGNOFF OPEN. Figures of rows that could not be judged as a whole (a run of the row stopped) are read from that run's logs under `build/signoff/hamfly/spec/`. After that run only `signoff/pending`, this section and the design notes changed.
+All figures come from the schematic, with estimated wire loads and no extracted layout, and nothing comes from a model yet. They were made by one whole `.ci/run` (which runs `make test`, so pytest and then `signoff run signoff/hamfly.toml`) on a clean clone of the commit that made every transient complete (slew-limited inverters after the slow edges, a 0.24 ns maximum step). That run ended SIGNOFF FAIL only because the CF error at fast and 30 mA was not yet on the list of open items; it is listed now. After that run only `signoff/pending`, this section and the design notes changed.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Output error at 100 mA (regulation_tt) | +-12 mV | +0.40 mV | | |
-| Output error at 30 mA (regulation) | +-24 mV | run stopped at 43.5 us | +0.84 mV | +1.09 mV |
-| Output error at 200 mA (regulation) | +-24 mV | +0.29 mV | -18.5 mV | +1.18 mV |
-| Output ripple at 200 mA | 10 mV pp | 3.28 mV | 35.1 mV (missed) | 1.39 mV |
-| CF error at 30 mA, code 000 (vcf_error) | +-100 mV | run stopped at 43.5 us | -38.3 mV | -44.3 mV |
-| CF drift across the 10 us window at 30 mA | printed | | -1.2 mV | -9.4 mV |
-| CF error from mismatch, 3 sigma of 30 samples | +-100 mV | -50.9 / +45.4 mV | -49.9 / +43.9 mV | -52.6 / +46.8 mV |
-| DDA gain at the real tap voltages (30 samples, `balance_offset` logs) | 20 to 40 (plan) | 24.4 to 29.5 | 32.9 to 40.3 | 14.0 to 17.4 (below the plan) |
-| CF recovery from 200 mV at 100 mA (balance_recovery) | 20 us | 10.9 us | 8.8 us | 19.4 us |
-| Output excursion during that recovery | printed | -14.2 mV | -26.3 mV | -7.0 mV |
-| Efficiency at 100 mA, 3.3 V | 75 % | 85.4 % | 81.8 % | 87.3 % |
-| Load step 30 to 200 mA, undershoot | 60 mV | 24.8 mV | run stopped at 14.3 us | 27.3 mV |
-| Load step 30 to 200 mA, 1 % settling | 20 us | 11.5 us | run stopped at 14.3 us | 9.5 us |
+| Output error at 100 mA, 3.3 V (regulation_tt) | +-12 mV | +2.28 mV | | |
+| Output error at 30 mA (regulation) | +-24 mV | +3.93 mV | +7.81 mV | +2.36 mV |
+| Output error at 200 mA (regulation) | +-24 mV | +2.14 mV | -12.6 mV | +0.35 mV |
+| Output ripple at 200 mA | 10 mV pp | 1.97 mV | 22.7 mV (missed) | 1.28 mV |
+| CF error at 30 mA, code 000 (vcf_error) | +-100 mV | -57.6 mV | +36.2 mV | -105.4 mV (missed) |
+| CF drift across the 5 us window at 30 mA | printed | -3.1 mV | +3.8 mV | -2.5 mV |
+| CF error from mismatch, 3 sigma of 30 samples | +-100 mV | -31.6 to +55.0 mV over the three corners (fast worst) | | |
+| DDA gain at the real tap voltages (30 samples, `balance_offset` logs) | 20 to 40 (plan) | 23.7 to 30.5 | 31.8 to 41.6 | 13.5 to 18.1 (below the plan) |
+| CF recovery from 200 mV at 100 mA (balance_recovery) | 20 us | 8.93 us | 4.37 us | 17.2 us |
+| Efficiency at 100 mA, 3.3 V | 75 % | 87.4 % | 87.3 % | 86.0 % |
+| Load step 30 to 200 mA, undershoot | 60 mV | 27.4 mV | 57.2 mV | 29.3 mV |
+| Load step 30 to 200 mA, 1 % settling | 20 us | 11.3 us | 18.3 us | 9.79 us |
 | CMFB phase margin, loaded by both comparators | 50 deg | 58.9 deg | 64.8 deg | 56.1 deg |
-| Error amplifier loop phase margin | 45 deg | 104.7 deg | 117.7 deg | 90.1 deg |
+| Error amplifier loop phase margin | 45 deg | 105.1 deg | 118.2 deg | 90.5 deg |
 | Output noise, 10 Hz to 100 kHz (estimate from .noise) | 60 uVrms | 25.7 uVrms | 23.8 uVrms | not bounded |
-| Control current at 100 mA, 3.3 V | 1 mA | 0.293 mA | | |
-| Largest abs(Vds) of the switches, 200 mA | 3.0 V | 2.59 V | 2.90 V | 2.71 V |
-| Largest abs(Vgs) of the switches, 200 mA | 3.0 V | 2.13 V | 1.86 V | 2.32 V |
-| CF set-point error at code 100, 100 mA (vcf_code_step) | +-50 mV | +0.01 mV | | |
-| Largest abs(Vds) with EN low, VIN 3.6 V (Q1) | 3.0 V | 2.60 V | 2.21 V | 2.34 V |
-| Largest abs(Vds) with EN low, VIN 3.6 V (Q4) | 3.0 V | 0.51 V | 1.88 V | 2.05 V |
+| Control current at 100 mA, 3.3 V | 1 mA | 0.294 mA | | |
+| Largest abs(Vds) of the switches, 200 mA | 3.0 V | 2.58 V | 2.81 V | 2.71 V |
+| Largest abs(Vgs) of the switches, 200 mA | 3.0 V | 2.13 V | 1.81 V | 2.33 V |
+| CF set-point error at code 100 (vcf_code_step, DC) | +-50 mV | +3.82 mV | | |
+| Largest abs(Vds) with EN low, VIN 3.6 V (Q1) | 3.0 V | 2.30 V | 2.11 V | 2.34 V |
+| Largest abs(Vds) with EN low, VIN 3.6 V (Q4) | 3.0 V | 1.99 V | 1.07 V | 2.05 V |
 
-Open, and listed in `signoff/pending`: two of the 20 transient runs still stop with "timestep too small" (tt at 30 mA, and the slow load step), and the slow corner misses the ripple limit at 200 mA, where the series drop of the switches puts each switch's duty near 0.5 (see `doc/design_notes.rst`). The sign-off also noted that the EN-low operating point converged only through ngspice's transient fallback.
+Open, and listed in `signoff/pending`: the CF error at fast and 30 mA is 5.4 mV outside its limit, and the slow corner misses the ripple limit at 200 mA, where the series drop of the switches puts each switch's duty near 0.5 (see `doc/design_notes.rst`). The sign-off also noted that the EN-low operating point converged only through ngspice's transient fallback.
+
+### Cost of the sign-off
+
+That run took 226.4 CPU-minutes of ngspice over 117 runs and 38 minutes of wall time for `make test` on 8 cores, against a goal of 200 CPU-minutes and 40 minutes, so the CPU goal is not met yet. The first circuit's sign-off took 706 CPU-minutes and 110 minutes. The costliest runs are the three load steps (18 to 20 minutes each), the three 30 mA converter runs (17 to 18 minutes) and the balance steps (up to 17 minutes). `.ci/run` prints both figures at its end, the CPU time summed from the `rusage` lines of every run log by `scripts/ngspice_cost.py`. The design notes say where the time goes and what was done about it.
 
 ## Pins
 
@@ -78,7 +81,7 @@ Open, and listed in `signoff/pending`: two of the 20 transient runs still stop w
 | CODE[2:0] | VCTL logic | CF set-point |
 | EN | VCTL logic | low turns all four switches off |
 
-The loop sets VCF = VIN - VT, and `vt_string` makes VT = VIN (57 - k)/114 for code k, so VCF = VIN (57 + k)/114. Code 000 gives VIN/2 and each step adds VIN/114 (29 mV at 3.3 V). These are design values, and the converter bench checks code 100 (row `vcf_code_step`).
+The loop sets VCF = VIN - VT, and `vt_string` makes VT = VIN (57 - k)/114 for code k, so VCF = VIN (57 + k)/114. Code 000 gives VIN/2 and each step adds VIN/114 (29 mV at 3.3 V). These are design values, and the DC balance bench checks code 100 (row `vcf_code_step`).
 
 | CODE | VCF at VIN = 3.3 V |
 |---|---|
@@ -105,7 +108,9 @@ Run the tests (pytest, then the whole sign-off):
 
     make test
 
-`make bench` takes any bench name, `balance` for the balance benches or `all`, with `CORNER=tt|slow|fast` and an optional `TEMP`. `make tables` regenerates the gm/ID tables in `sizing/` from ngspice. `benches/settled.inc` is generated by `scripts/settled.py`.
+Then `.venv/bin/python scripts/ngspice_cost.py build/signoff/hamfly` sums the ngspice CPU time of that sign-off from its run logs.
+
+`make bench` takes any bench name, `balance` for the balance benches or `all`, with `CORNER=tt|slow|fast` and an optional `TEMP`. `make tables` regenerates the gm/ID tables in `sizing/` from ngspice. `benches/settled.inc` is generated by `scripts/settled.py`. Every converter transient first runs `benches/start.inc`, which measures the ramp range for the VC start and, at 30 mA, settles CF before the measured run.
 
 ## Layout of the repository
 
