@@ -34,7 +34,7 @@ Q1 (VIN to CFP) and Q4 (CFN to PGND) follow D1, Q2 (CFP to SW) and Q3 (SW to CFN
 
 ## Results
 
-All figures come from the schematic, with estimated wire loads and no extracted layout, and nothing comes from a model yet. They were made by one whole `.ci/run` (which runs `make test`, so pytest and then `signoff run signoff/hamfly.toml`) on a clean clone of the commit that made every transient complete (slew-limited inverters after the slow edges, a 0.24 ns maximum step). That run ended SIGNOFF FAIL only because the CF error at fast and 30 mA was not yet on the list of open items; it is listed now. After that run only `signoff/pending`, this section and the design notes changed.
+All figures come from the schematic, with estimated wire loads and no extracted layout, and nothing comes from a model yet. They were made by one whole `.ci/run` (which runs `make test`, so pytest and then `signoff run signoff/hamfly.toml`) on a clean clone of the commit that made every transient complete (slew-limited inverters after the slow edges, a 0.24 ns maximum step). That run ended SIGNOFF FAIL only because the CF error at fast and 30 mA was not yet on the list of open items; it is listed now. After that run only `signoff/pending`, this section and the design notes changed, and a second whole `.ci/run` on a clean clone of that commit ended SIGNOFF OPEN with the same figures (226.5 CPU-minutes, 37 minutes).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
