@@ -8,13 +8,13 @@ CORNER ?= tt
 BENCH ?= converter
 TEMP ?=
 
-BENCHES := converter load_step balance_step balance_offset cmfb_loop error_amp_loop noise enable_low
+BENCHES := converter load_step balance_step balance_offset cmfb_loop error_amp_loop noise enable_low ea_offset
 GROUP_balance := balance_offset balance_step cmfb_loop
 GROUP_all := $(BENCHES)
 selected = $(or $(GROUP_$(BENCH)),$(filter $(BENCH),$(BENCHES)))
 at_temp = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: venv tables bench pytest signoff test core model datasheet clean
+.PHONY: venv tables bench pytest signoff test core model datasheet clean crossings
 
 venv: $(PYTHON)
 
@@ -38,13 +38,26 @@ bench: $(PYTHON)
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON)
+# the drawn balance core is judged from a fresh GDS, which is never committed
+signoff: $(PYTHON) core
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(CONFIG)
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/balance_core.toml
 
 test: pytest signoff
 
-core model datasheet:
+# balance core layout and its picture
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+core: $(PYTHON)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON) layout/balance_core.py --out build/gds/balance_core.gds --work build/layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/snapshot.py -rd gds=build/gds/balance_core.gds -rd png=doc/balance_core_layout.png
+
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# each block's shortest bench at the crossings of the specification's ranges, once and outside CI
+crossings: $(PYTHON)
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) scripts/crossings.py --out build/crossings --doc doc/crossings.rst --jobs 3
 
 clean:
 	rm -rf build spec

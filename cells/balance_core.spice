@@ -60,9 +60,6 @@ xcfg3 vg13 AGND cap_cmim w=57.7e-6 l=57.7e-6
 xcfa4 va13 AGND cap_cmim w=57.7e-6 l=57.7e-6
 xcfb4 vb13 AGND cap_cmim w=57.7e-6 l=57.7e-6
 xcfg4 vg13 AGND cap_cmim w=57.7e-6 l=57.7e-6
-cwa va13 AGND 10f $ estimated wire load
-cwb vb13 AGND 10f $ estimated wire load
-cwg vg13 AGND 10f $ estimated wire load
 
 * bias from the IBIAS unit
 xmbu nbias IBIAS VCTL VCTL sg13_lv_pmos w=1u l=1u ng=1
@@ -126,13 +123,12 @@ xmn4a VTH1 CMI AGND AGND sg13_lv_nmos w=2.1u l=2u ng=1
 xmn4b VTH1 CMI AGND AGND sg13_lv_nmos w=2.1u l=2u ng=1
 xmn4c VTH2 CMI AGND AGND sg13_lv_nmos w=2.1u l=2u ng=1
 xmn4d VTH2 CMI AGND AGND sg13_lv_nmos w=2.1u l=2u ng=1
-cw1 VTH1 AGND 20f $ estimated wire load
-cw2 VTH2 AGND 20f $ estimated wire load
 
 * common-mode feedback, diode loads so that CMO is a low-impedance node
-* The 20k source resistors set the loop crossover near 20 MHz, below the CMO pole.
-xrc1 tailc sc1 AGND rppd w=0.5e-6 l=77e-6
-xrc2 tailc sc2 AGND rppd w=0.5e-6 l=77e-6
+* The 30k source resistors set the loop crossover near 26 MHz, below the CMO pole. With 20k the
+* margin at fast leaned on the 20 fF wire estimate at VTH1 and VTH2 and fell to 49 deg without it.
+xrc1 tailc sc1 AGND rppd w=0.5e-6 l=116e-6
+xrc2 tailc sc2 AGND rppd w=0.5e-6 l=116e-6
 xmc1 cmd vmid sc1 tailc sg13_lv_pmos w=8u l=1u ng=1
 xmc2 CMO VC sc2 tailc sg13_lv_pmos w=8u l=1u ng=1
 xmd1 cmd cmd AGND AGND sg13_lv_nmos w=2u l=2u ng=1 $ gm/ID 12 at L 2u, 1.4 uA/um, sg13_lv_nmos table
