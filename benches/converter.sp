@@ -8,10 +8,6 @@
 .csparam cout_param={cout_bench}
 .csparam cf_param={cf_bench}
 
-* At 30 mA the balance loop's time constant is 10 to 19 us, so CF is first settled with CF an eighth of its
-* value (start.inc); five of that loop's time constants take at most 12 us.
-.param presettle={iload < 0.05 ? 12u : 0}
-
 * The control names parameters *_param, because the node vectors vin and so on hide same-named ones.
 .include top.inc
 .include start.inc

@@ -19,8 +19,12 @@ xgain stage2 stage1 AGND AGND sg13_lv_nmos w=4u l=0.25u ng=1
 xsrc stage2 IBIAS VCTL VCTL sg13_lv_pmos w=6u l=1u ng=6
 
 * output buffer, tapered
+* The ramp now sweeps through VTH at its 40 mV/ns reset edge, and the gain stage then slews at about
+* 1.3 V/ns. 45 fF holds the first inverter's edge near 1.5 V/ns, so that one transient step cannot flip
+* the whole buffer and the power-stage logic behind it at once (see the design notes).
 xinv1n buf1 stage2 AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinv1p buf1 stage2 VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
+xcbuf1 buf1 AGND cap_cmim w=5.5e-6 l=5.5e-6
 xinv2n buf2 buf1 AGND AGND sg13_lv_nmos w=1u l=0.13u ng=1
 xinv2p buf2 buf1 VCTL VCTL sg13_lv_pmos w=2u l=0.13u ng=1
 xinv3n OUT buf2 AGND AGND sg13_lv_nmos w=2u l=0.13u ng=1

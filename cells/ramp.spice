@@ -1,4 +1,4 @@
-* hamfly ramp generator with clock-edge reset and Schmitt-trigger end of discharge
+* hamfly falling ramp: clock-edge reset to the top, Schmitt-trigger end of the reset, linear discharge
 
 .subckt ramp CLK PHASE RAMP IBIAS VCTL AGND
 
@@ -38,30 +38,32 @@ xqb2n qbn q AGND AGND sg13_lv_nmos w=1u l=0.13u ng=1
 xqb1p qb resetb VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
 xqb2p qb q VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
 
-* discharge switch driven from qb
-* Kept narrow so that the ramp falls at about 40 mV/ns near the trip, which bounds the overshoot from the Schmitt delay.
-xdrvn discharge qb AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
-xdrvp discharge qb VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
-xdis RAMP discharge AGND AGND sg13_lv_nmos w=0.3u l=0.13u ng=1
+* reset switch, on while the latch is set
+* Kept narrow so that the ramp rises at about 40 mV/ns near the trip, which bounds the overshoot from the Schmitt delay.
+xdrvn chargeb q AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
+xdrvp chargeb q VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
+xchg RAMP chargeb VCTL VCTL sg13_lv_pmos w=0.4u l=0.13u ng=1
 
-* charge current, 1.25 uA from one long device on the IBIAS gate
+* discharge current, 1.25 uA from one long device on the IBIAS gate, turned round by an NMOS mirror
 * L 4.3u gives the current of four stacked 1u/1u units within 2 % at tt, ss -20 C and ff 85 C, in one device.
-xchg RAMP IBIAS VCTL VCTL sg13_lv_pmos w=1u l=4.3u ng=1
+* The mirror runs near gm/ID 20, so the sink stays saturated down to the 0.15 V bottom of the ramp.
+xsrc nmirror IBIAS VCTL VCTL sg13_lv_pmos w=1u l=4.3u ng=1
+xmirror nmirror nmirror AGND AGND sg13_lv_nmos w=2u l=4u ng=1
+xsink RAMP nmirror AGND AGND sg13_lv_nmos w=2u l=4u ng=1
 xcramp RAMP AGND cap_cmim w=36.4e-6 l=36.4e-6
 
 * Schmitt threshold reference, 0.62 uA into rppd (L 8.6u matches eight stacked units within 2 %)
-* The trip sits near 0.24 V because the discharge runs on for about 3 ns of Schmitt and latch delay and ends near 0.15 V.
-* We reference it to a mirrored current in rppd rather than to VCTL/2 less a PMOS threshold, which we estimate would fall to about 0.05 V at 1.08 V and -20 C.
-xref lowref IBIAS VCTL VCTL sg13_lv_pmos w=1u l=8.6u ng=1
-xrref lowref AGND AGND rppd w=0.5e-6 l=695e-6
-xcref lowref AGND cap_cmim w=25.7e-6 l=25.7e-6
+* The trip sits near 0.36 V because the reset runs on for about 3 ns of Schmitt and latch delay and ends near 0.45 V.
+xref highref IBIAS VCTL VCTL sg13_lv_pmos w=1u l=8.6u ng=1
+xrref highref AGND AGND rppd w=0.5e-6 l=1043e-6
+xcref highref AGND cap_cmim w=25.7e-6 l=25.7e-6
 
 * Schmitt trigger, PMOS pair with cross-coupled loads for hysteresis
 * pair gm/ID 13 at L 0.5u, 1.25 uA/um (sg13_lv_pmos table), loads gm/ID 13 at L 0.5u, 5 uA/um (sg13_lv_nmos table)
 * tail, two IBIAS units (10 uA)
 xstail stail IBIAS VCTL VCTL sg13_lv_pmos w=2u l=1u ng=2
-xsinr sleft RAMP stail stail sg13_lv_pmos w=4u l=0.5u ng=1
-xsinl sright lowref stail stail sg13_lv_pmos w=4u l=0.5u ng=1
+xsinr sleft highref stail stail sg13_lv_pmos w=4u l=0.5u ng=1
+xsinl sright RAMP stail stail sg13_lv_pmos w=4u l=0.5u ng=1
 xsdl sleft sleft AGND AGND sg13_lv_nmos w=1u l=0.5u ng=1
 xsdr sright sright AGND AGND sg13_lv_nmos w=1u l=0.5u ng=1
 xsxl sleft sright AGND AGND sg13_lv_nmos w=0.3u l=0.5u ng=1
@@ -72,14 +74,15 @@ xsml smirror smirror VCTL VCTL sg13_lv_pmos w=1u l=0.25u ng=1
 xsmr sout smirror VCTL VCTL sg13_lv_pmos w=1u l=0.25u ng=1
 
 * reset buffer, three minimum inverters
-* The mirror output rises at only about 0.3 V/ns, so the first inverter's own edge is held to about
-* 1.5 V/ns by 45 fF. Without it the inverter, the latch and the discharge switch all flipped inside one
-* maximum step, and the transient stopped with "timestep too small" (see the design notes).
+* The mirror output rises at only about 0.3 V/ns, so the first two inverters' own edges are held to
+* about 1.5 V/ns by 45 fF each. Without them the inverters, the latch and the reset switch flipped inside
+* one step while Q1 turned off, and the transient stopped with "timestep too small" (see the design notes).
 xrst1n rst1 sout AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrst1p rst1 sout VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
 xcrst1 rst1 AGND cap_cmim w=5.5e-6 l=5.5e-6
 xrst2n rst2 rst1 AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrst2p rst2 rst1 VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
+xcrst2 rst2 AGND cap_cmim w=5.5e-6 l=5.5e-6
 xrst3n resetb rst2 AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrst3p resetb rst2 VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
 

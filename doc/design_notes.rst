@@ -34,7 +34,7 @@ Error amplifier bandwidth
    With a 20 uA tail and a 2 pF Miller cap the GBW was 10.8 MHz. A 30 uA tail, a 45 uA second stage and a 1.27 pF Miller cap give 17.4 MHz.
 
 Ramp undershoot
-   A 5 uA Schmitt trigger took 4 ns to trip, so the ramp fell to 0.095 V. A 10 uA tail and a trip point raised to match bring the bottom to 0.15 V.
+   A 5 uA Schmitt trigger took 4 ns to trip, so the ramp fell to 0.095 V. A 10 uA tail and a trip point raised to match bring the bottom to 0.15 V. These two notes and the next were written for the first, rising ramps. The falling ramps keep the same Schmitt trigger with its inputs exchanged, so it now ends the reset at the top of the ramp (see the CF error at 30 mA below).
 
 Schmitt threshold at the cold corner
    The Schmitt trigger of the source paper trips at VCTL/2 less a PMOS threshold, which we estimate at about 0.05 V at 1.08 V and -20 C (not simulated). The trip is referenced instead to a mirrored current in rppd, and a 1 pF cap_cmim on that reference stops the first clock edge being missed.
@@ -99,8 +99,15 @@ Timestep too small, the remaining stops
 
    The third is what turns one failed attempt into a stop. A retry starts from the last iterate of the failed attempt, and the kit's OSDI models are evaluated there, so once an attempt has run far out of range no shorter step recovers. This is how ngspice works with these models, and the two fixes above act on the attempts that fail, not on the retries. Setting itl4 = 10 instead of 100 gave the same stop at the same time to six digits; in the ngspice source read for this, the Newton loop raises any limit under 100 to 100, so the limit was not a cause.
 
-CF error at 30 mA moved with edge timing
-   The 45 fF on the first inverters after the slow edges (the ramp's reset buffer and the dead-time delays) moved the CF error at tt and 30 mA from +48.0 mV in a trial run to -57.6 mV in the whole sign-off run, and at fast it reached -105.4 mV against the 100 mV limit. The DDA's own null at tt is only +1.75 mV (``balance_offset`` at code 000), so the balance settles against a charge on CF that depends on the timing of the edges, not on the amplifier. At fast the DDA gain of 13.5 to 18.1 multiplies that error. Not found or fixed yet; it is the systematic CF error of the review of the first circuit.
+CF error at 30 mA: the balance loop changed sign
+   At 30 mA the converter settled with CF 57.6 mV (tt) to 105.4 mV (fast) below VIN/2, while the DDA's own null is within 2 mV. A rerun of the tt and fast cases with the amplifier and ramp nodes saved showed why. D1 was on for 280 ns and D2 for 91 ns (182 ns each would be symmetric), and VTH1 - VTH2 was 111 mV, so the balance loop was asking for a large on-time difference and not getting the charge it expected.
+
+   The cause is the trailing-edge modulator. The balance loop lengthens D1 by a and shortens D2 by a, and the output loop holds the sum. The charge into CF per period then changes by I(end of D1) + I(end of D2) - (VIN/2L) t_on, because the extra inductor current that D1's longer pulse builds up is carried into D2's pulse and leaves CF there. With L = 2.2 uH, VIN = 3.3 V and t_on near 182 ns the last term is about 136 mA, so below roughly 50 mA of load the loop's plant gain changes sign. The symmetric point is then unstable and the converter settles where the overlap of the two pulses (D1 ran 30 ns past the start of D2) balances the charge. The 45 fF of the transient fixes had moved that point, which is why the error looked like an edge-timing effect.
+
+   With leading-edge pulses (each pulse starts where the ramp crosses VTH and ends at the clock edge) the same change gives 2 I(start of pulse) + (VIN/2L) t_on, which is positive at any load in continuous conduction. The ramps now fall: each is reset to its top at its clock edge through a narrow PMOS switch until the Schmitt trigger, now against a reference near 0.33 V, ends the reset, and a 1.25 uA NMOS mirror discharges it. VC = ramp bottom + D times the ramp range still holds, so the comparators, the amplifiers and both loop signs are unchanged. A trial with the old ramps inverted by an ideal source (a test copy, not the product) gave +0.6 mV of CF error at tt and -1.3 mV at fast, with under 0.2 mV of drift. The balance loop is also faster at every load, which shortened the benches (see the cost section).
+
+Timestep too small with the falling ramps
+   The falling ramps made two new stops at the reset edge. The ramp now sweeps up through VTH at 40 mV/ns, so the comparator's gain stage slews at 1.3 V/ns into its output buffer, and Q1 turns off within a few ns of the ramp's own Schmitt trip. In a rerun with every node saved, the buffer, the power-stage logic and the ramp's reset chain were all mid-edge when the step failed. The first inverter of each comparator's buffer and the second inverter of each ramp's reset buffer now carry 45 fF as well, the same fix as for the slow edges above.
 
 Junction areas
    The cells give no as, ad, ps or pd. The kit's sg13_lv and sg13_hv subcircuits compute all four from w, ng, z1 and z2 when they are left at zero (read in the kit's model files, not checked in an operating-point print), and every device gives w and ng as drawn.
