@@ -14,7 +14,7 @@ GROUP_all := $(BENCHES)
 selected = $(or $(GROUP_$(BENCH)),$(filter $(BENCH),$(BENCHES)))
 at_temp = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: venv tables bench pytest signoff test core model datasheet clean crossings
+.PHONY: venv tables bench pytest signoff test core netlist model datasheet clean crossings
 
 venv: $(PYTHON)
 
@@ -28,7 +28,7 @@ $(PYTHON): requirements.txt
 tables: $(PYTHON)
 	$(PYTHON) scripts/gmid.py --out sizing --work build/gmid
 
-bench: $(PYTHON)
+bench: $(PYTHON) netlist
 	@test -n "$(selected)" || { echo "unknown bench $(BENCH); one of: balance all $(BENCHES)"; exit 2; }
 	@set -e; for name in $(selected); do \
 		echo "== $$name at $(CORNER) $(TEMP)"; \
@@ -39,7 +39,7 @@ pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # the drawn balance core is judged from a fresh GDS, which is never committed
-signoff: $(PYTHON) core
+signoff: $(PYTHON) core netlist
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(CONFIG)
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/balance_core.toml
 
@@ -51,6 +51,11 @@ KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 core: $(PYTHON)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON) layout/balance_core.py --out build/gds/balance_core.gds --work build/layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/snapshot.py -rd gds=build/gds/balance_core.gds -rd png=doc/balance_core_layout.png
+
+# extracted core for the converter benches, with Magic's fingers merged into multi-finger devices
+netlist: $(PYTHON) core
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff extract signoff/balance_core.toml balance_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/balance_core.spice build/extracted/balance_core.merged.spice
 
 model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -59,8 +59,8 @@ def period_average(time, value, period, step=None):
 def settle_time(time, value, event, band, final_span):
     """Time from event until value stays within band of its final mean (the mean over the last final_span).
 
-    Where the value is still outside the band at the end, the result is the whole time from event to the
-    end, which is a lower bound."""
+    A value still outside the band at the end of the run has not settled, and no time is returned for it:
+    the whole run would only be a lower bound, which must not pass a maximum."""
     if event >= time[-1] - final_span:
         raise MeasureError(f"event at {event} leaves no final span in the run")
     if band <= 0:
@@ -73,7 +73,7 @@ def settle_time(time, value, event, band, final_span):
     last = np.nonzero(outside)[0][-1]
     times = time[after]
     if last == len(times) - 1:
-        return float(times[-1] - event), final
+        raise MeasureError("the value is still outside the band at the end of the run")
     # Interpolate the last exit from the band
     t0, t1 = times[last], times[last + 1]
     e0, e1 = abs(value[after][last] - final) - band, abs(value[after][last + 1] - final) - band

@@ -63,6 +63,23 @@ Input device in triode at the fast corner
 VT13 lagging VG13
    The rppd parasitic capacitance along the 25-unit top of the Vt string delayed VT13 by 0.45 us against the divider taps. Its filter was cut to 7.6 pF so that both taps move alike on a VIN ramp.
 
+Balance core layout
+-------------------
+
+The core is drawn by ``layout/balance_core.py`` with gdstk around the kit's PCells (``make core``). The 39 divider units sit in slot order with a dummy at each end, both input pairs and the tail array are interdigitated with dummies, the tap capacitors sit in a row above the dividers, and every port is labelled on Metal3 in the top cell. In its own sign-off (``signoff run signoff/balance_core.toml``) the core has zero DRC errors, matches in LVS, and carries 8.25 pF of extracted wiring on 0.53 mm2.
+
+Pin shape past its track
+   The first DRC run failed only ``Pin.f_M3``, in five places. Each Metal3 pin square was drawn 0.35 um right of its label point, and on a net with one pin the track ends 0.25 um past its only via, so the pin stuck out of its wire. The pin square now stays within 0.25 um of the via.
+
+Ideal capacitors in the schematic
+   LVS refused to compare while the schematic still held the five estimated wire loads (ideal capacitors on the taps and on VTH1 and VTH2). They were removed, since every bench now simulates the extracted core.
+
+CMFB margin without the wire estimate
+   With the 20 fF wire estimates on VTH1 and VTH2 gone, the CMFB phase margin at fast fell from 56.1 to 49.3 degrees on the schematic and to 46.1 degrees on the extracted core, against 50. The estimate had been the loop's compensation. The CMFB pair's source resistors went from 20 to 30 kOhm, which gives 56.3 (fast), 59.5 (tt) and 78.8 degrees (slow) on the extracted core.
+
+Routing spines at the edge
+   In the first floorplan every net that reached more than one routing channel ran to a Metal4 spine at the left edge. VTH1 and VTH2 then carried 134 fF each and y1 and y2 up to 176 fF, five to seven times the estimates, behind the 426 kOhm second-stage loads. Each spine now sits near the middle of its net's pins, and the second stage, output stage and CMFB pair sit beside the y1 and y2 ends of the 820 um loads, for about 15 fF on VTH1 and VTH2 and 22 to 24 fF on y1 and y2.
+
 Converter testbenches
 ---------------------
 

@@ -121,8 +121,8 @@ The first circuit was reviewed by rerunning the whole sign-off on a clean clone 
    * - 16
      - Systematic CF error at 30 mA of -38 to -44 mV at slow and fast, against a 25 mV budget.
      - serious
-     - Not fixed yet. In the whole sign-off run after the transient fixes it is -57.6 mV at tt, +36.2 mV at slow and -105.4 mV at fast, outside the limit there; the design notes say why it moved.
-     - ``vcf_error`` with its drift.
+     - Found and fixed. With trailing-edge pulses the balance loop's plant gain changes sign below about 50 mA, so the symmetric point was unstable. The modulator now uses leading-edge pulses from falling ramps (design notes, CF error at 30 mA), and a second reviewer read that change first (below).
+     - ``vcf_error`` with its drift, and ``balance_recovery``.
    * - 17
      - Peak Vds of 2.90 V at slow against 3.0 V.
      - minor
@@ -131,11 +131,56 @@ The first circuit was reviewed by rerunning the whole sign-off on a clean clone 
    * - 18
      - The EN-low operating point converged only through ngspice's transient fallback.
      - minor
-     - Not fixed yet.
-     - ``enable_low``.
+     - The figures now come from two short transients with EN low, one from a clock edge of the running converter and one from the output at 0 V. A full discharge takes seconds through the feedback divider, so neither run reaches it, and the bench says so. While this was built, the Q1 reservoir's refresh pair was found to conduct with Q1 and Q4 both off (its NMOS turns on in reverse once CFN falls a threshold below the reservoir), which empties the reservoir into CFN. Not fixed yet.
+     - ``enable_low``, and the open item ``enable_low_refresh`` in ``signoff/pending``.
    * - 19
      - The error amplifier's offset under mismatch is not judged.
      - minor
-     - Not built yet.
-     - Listed in ``signoff/pending``.
+     - A DC bench closes the error amplifier with its divider and finds the FB voltage at which VC reaches its operating level, over 30 fixed-seed samples.
+     - ``ea_offset_mismatch`` in ``signoff/hamfly.toml``, held to the regulation limit.
 
+
+Review of the modulator change
+------------------------------
+
+The move from trailing-edge to leading-edge pulses was written up and read by a reviewer who had no part in it, before the benches were changed to match. The reviewer read the plan, the cells and the run folders of the first trial runs, and ran block decks of the new ramp at tt, ss and ff, but no converter transient. The findings, with what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The tt 30 mA converter stopped with "timestep too small" 8 ns after a rising clock edge, where Q1 turns off while the ramp's reset latch flips.
+     - serious
+     - 45 fF on the first inverter of each comparator's buffer and on the second inverter of each ramp's reset buffer (design notes). The two events still fall close together, and this is a numerical fix, not a separation by design.
+     - Every transient row at every corner.
+   * - 21
+     - RAMP1 starts at its top, so the first clock edge charges it past the trip. The range measured in the first period was 40 to 60 mV high, VC started 33 to 53 mV high, and the 30 mA output sat 30 to 34 mV high in the window.
+     - serious
+     - ``start.inc`` takes the top at the second edge and the fall over the first period. The series loss and duty offset of the VC start were fitted again on the new modulator (1.74 Ohm, 1.0 %).
+     - ``regulation`` and ``regulation_tt``.
+   * - 22
+     - The balance loop's plant gain at 200 mA roughly doubles, which the reviewer estimates leaves 27 to 43 degrees of margin at slow, where the DDA gain is 32 to 42.
+     - minor
+     - Not analysed further. The plan's loop table still describes the old modulator.
+     - ``ripple`` and ``vcf_error`` at slow show ringing if there is any; no row bounds the balance loop's margin.
+   * - 23
+     - At fast and 30 mA, with a DDA gain of 13.5 to 18.1, the balance time constant is 7 to 9 us against a window that starts at 10 us, now that CF is no longer presettled.
+     - minor
+     - None yet; the drift across the window is printed.
+     - ``vcf_drift_mv`` of the converter bench (printed, not bounded).
+   * - 24
+     - The ramp's Schmitt tail has only 0.16 to 0.18 V at ss, 1.08 V and -20 C near the trip (8 uA instead of 10 uA), and the reset slope there is about 19 mV/ns.
+     - minor
+     - Not changed. The ramp still reaches 0.45 V within the reset.
+     - Converter rows at slow.
+   * - 25
+     - Slope mismatch of the two ramps (up to 4.8 % over a few seeds, mostly the new NMOS mirror) gives a pulse-width difference of 17 to 23 ns rms, about 5 to 10 mV sigma of CF error, and neither the balance budget nor the mismatch row includes it.
+     - minor
+     - Not fixed yet. A project mismatch row over both ramps is the next step.
+     - Listed in ``signoff/pending`` as ``ramp_mismatch``.

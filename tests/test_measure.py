@@ -41,11 +41,11 @@ def test_settle_time_takes_the_last_exit_on_either_side(high_at, low_at):
     assert settle == pytest.approx(5.1e-6, abs=0.01e-6)
 
 
-def test_unsettled_value_reports_the_whole_span():
+def test_unsettled_value_fails():
     time = np.linspace(0, 20e-6, 2001)
     value = 1e5 * time
-    settle, _ = measure.settle_time(time, value, 1e-6, 0.01, 3e-6)
-    assert settle == pytest.approx(19e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, value, 1e-6, 0.01, 3e-6)
 
 
 def test_undershoot_sign_and_size():
