@@ -9,8 +9,8 @@ xea fb_idle vref vc_idle sum_idle sum_idle ibias vctl 0 error_amp
 
 vvc vc 0 dc {vc0}
 xbal cfp cfn vin_n vt13 vc vth1 vth2 probe_y probe_x ibias vctl 0 balance_core
-xcmp1 vth1 ramp1 d1 ibias vctl 0 pwm_comparator
-xcmp2 vth2 ramp2 d2 ibias vctl 0 pwm_comparator
+xcmp1 vth1 ramp1 0 d1 ibias vctl 0 pwm_comparator
+xcmp2 vth2 ramp2 0 d2 ibias vctl 0 pwm_comparator
 vramp1 ramp1 0 dc 0.45
 vramp2 ramp2 0 dc 0.45
 

@@ -90,14 +90,41 @@ xnb out b agnd agnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnc out c agnd agnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends power_stage_nor3
 
-.subckt power_stage_nor2 a b out vctl agnd
-* series pmos at 2u for a two-high stack, same sizing rule as the nor3
-xpa m1 a vctl vctl sg13_lv_pmos w=2u l=0.13u ng=1
-xpb out b m1 vctl sg13_lv_pmos w=2u l=0.13u ng=1
-xna out a agnd agnd sg13_lv_nmos w=0.5u l=0.13u ng=1
-xnb out b agnd agnd sg13_lv_nmos w=0.5u l=0.13u ng=1
-.ends power_stage_nor2
+.subckt power_stage_aoi21 a b c out vctl agnd
+* out = not((a and b) or c); series nmos at 1u, twice the inverter's, and pmos at 2u so that both
+* edges stay near the inverter's. Every set and reset gate is one of these, so the D1 and D2 paths
+* keep the same delay.
+xna out a m1 agnd sg13_lv_nmos w=1u l=0.13u ng=1
+xnb m1 b agnd agnd sg13_lv_nmos w=1u l=0.13u ng=1
+xnc out c agnd agnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpa m2 a vctl vctl sg13_lv_pmos w=2u l=0.13u ng=1
+xpb m2 b vctl vctl sg13_lv_pmos w=2u l=0.13u ng=1
+xpc out c m2 vctl sg13_lv_pmos w=2u l=0.13u ng=1
+.ends power_stage_aoi21
 
+.subckt power_stage_aoi22 a b c d out vctl agnd
+* out = not((a and b) or (c and d)), same sizing rule as the aoi21
+xna out a m1 agnd sg13_lv_nmos w=1u l=0.13u ng=1
+xnb m1 b agnd agnd sg13_lv_nmos w=1u l=0.13u ng=1
+xnc out c m3 agnd sg13_lv_nmos w=1u l=0.13u ng=1
+xnd m3 d agnd agnd sg13_lv_nmos w=1u l=0.13u ng=1
+xpa m2 a vctl vctl sg13_lv_pmos w=2u l=0.13u ng=1
+xpb m2 b vctl vctl sg13_lv_pmos w=2u l=0.13u ng=1
+xpc out c m2 vctl sg13_lv_pmos w=2u l=0.13u ng=1
+xpd out d m2 vctl sg13_lv_pmos w=2u l=0.13u ng=1
+.ends power_stage_aoi22
+
+* RC delay of about 29 ns (330 kOhm, 75 fF), the end of the refresh window
+.subckt power_stage_window in out outn vctl agnd
+xr in r agnd rppd w=0.5e-6 l=640e-6
+xc r agnd cap_cmim w=7e-6 l=7e-6
+* minimum inverters restore the slow RC edge, 45 fF as in the dead-time delay
+xp1 outn r vctl vctl sg13_lv_pmos w=1u l=0.13u ng=1
+xn1 outn r agnd agnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcn outn agnd cap_cmim w=5.5e-6 l=5.5e-6
+xp2 out outn vctl vctl sg13_lv_pmos w=1u l=0.13u ng=1
+xn2 out outn agnd agnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends power_stage_window
 
 .subckt power_stage VIN PGND CFP CFN SW D1 D2 EN VCTL AGND
 
@@ -123,15 +150,25 @@ xq2inv q2off q2on VCTL AGND power_stage_inv
 xq3nor enb D2 d2d q3on VCTL AGND power_stage_nor3
 xq3inv q3on q3off VCTL AGND power_stage_inv
 
-* set and reset pulses, one delay long
-xset1 q1off d1dd set1 VCTL AGND power_stage_nor2
-xreset1 D1 d1dn reset1 VCTL AGND power_stage_nor2
-xset4 q4off d1ddn set4 VCTL AGND power_stage_nor2
-xreset4 d1n d1d reset4 VCTL AGND power_stage_nor2
-xset2 q2off d2dd set2 VCTL AGND power_stage_nor2
-xreset2 D2 d2dn reset2 VCTL AGND power_stage_nor2
-xset3 q3off d2ddn set3 VCTL AGND power_stage_nor2
-xreset3 d2n d2d reset3 VCTL AGND power_stage_nor2
+* refresh window for the flying-domain shifters
+* hold is low from d1dd, when Q1 or Q4 turns on, to the end of the window delay (about 29 ns after the
+* D1 edge at tt, 39 ns at slow and 24 ns at fast), while CFP..CFN slews by VIN - VCF. Inside it the Q2
+* and Q3 shifters get their present command as a set or reset, so the strong legs hold each latch
+* through the slew. With only the 2.5 ns pulses, a D2 edge 3 ns after a D1 edge left Q2's latch mid-flip
+* in the slew, it came back on, and Q2 and Q3 shorted CF until the next D2 edge. The window starts after
+* the dead time because CFN sits a diode drop below PGND there, and a held leg then conducts backwards.
+xd1w D1 d1w d1wn VCTL AGND power_stage_window
+xhold d1dd d1wn d1ddn d1w hold VCTL AGND power_stage_aoi22
+
+* set and reset pulses, one delay long, and for Q2 and Q3 also the whole refresh window
+xset1 d1dd VCTL q1off set1 VCTL AGND power_stage_aoi21
+xreset1 d1dn VCTL D1 reset1 VCTL AGND power_stage_aoi21
+xset4 d1ddn VCTL q4off set4 VCTL AGND power_stage_aoi21
+xreset4 d1d VCTL d1n reset4 VCTL AGND power_stage_aoi21
+xset2 d2dd hold q2off set2 VCTL AGND power_stage_aoi21
+xreset2 d2dn hold D2 reset2 VCTL AGND power_stage_aoi21
+xset3 d2ddn hold q3off set3 VCTL AGND power_stage_aoi21
+xreset3 d2d hold d2n reset3 VCTL AGND power_stage_aoi21
 
 * level shifters
 xsq1 set1 reset1 q1on q1off VIN vres1 lq1 vres4 PGND power_stage_shift

@@ -1,6 +1,6 @@
 * hamfly PWM comparator, continuous time, PMOS input
 
-.subckt pwm_comparator INP INN OUT IBIAS VCTL AGND
+.subckt pwm_comparator INP INN BLANK OUT IBIAS VCTL AGND
 
 * tail, six IBIAS units (30 uA)
 xtail tail IBIAS VCTL VCTL sg13_lv_pmos w=6u l=1u ng=6
@@ -27,8 +27,12 @@ xinv1p buf1 stage2 VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
 xcbuf1 buf1 AGND cap_cmim w=5.5e-6 l=5.5e-6
 xinv2n buf2 buf1 AGND AGND sg13_lv_nmos w=1u l=0.13u ng=1
 xinv2p buf2 buf1 VCTL VCTL sg13_lv_pmos w=2u l=0.13u ng=1
+* last stage is a NOR with BLANK from the ramp, which holds OUT low for the ramp's minimum off time
+* series pmos at twice the inverter's width keep the rising edge
 xinv3n OUT buf2 AGND AGND sg13_lv_nmos w=2u l=0.13u ng=1
-xinv3p OUT buf2 VCTL VCTL sg13_lv_pmos w=4u l=0.13u ng=2
+xblankn OUT BLANK AGND AGND sg13_lv_nmos w=2u l=0.13u ng=1
+xblankp nor1 BLANK VCTL VCTL sg13_lv_pmos w=8u l=0.13u ng=2
+xinv3p OUT buf2 nor1 VCTL sg13_lv_pmos w=8u l=0.13u ng=2
 
 * estimated wire load
 cwire_out OUT AGND 20f

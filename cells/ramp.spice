@@ -1,6 +1,7 @@
-* hamfly falling ramp: clock-edge reset to the top, Schmitt-trigger end of the reset, linear discharge
+* hamfly falling ramp: clock-edge reset to the top, Schmitt-trigger end of the reset, linear discharge,
+* and the blanking pulse that bounds its phase's duty cycle
 
-.subckt ramp CLK PHASE RAMP IBIAS VCTL AGND
+.subckt ramp CLK PHASE RAMP BLANK IBIAS VCTL AGND
 
 * clock and phase buffers
 xclkn clkb CLK AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -85,6 +86,29 @@ xrst2p rst2 rst1 VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
 xcrst2 rst2 AGND cap_cmim w=5.5e-6 l=5.5e-6
 xrst3n resetb rst2 AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrst3p resetb rst2 VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
+
+* maximum duty cycle: BLANK is high for about 52 ns from this ramp's clock edge and holds its
+* comparator's output low, so each pulse ends at its clock edge even with VTH above the ramp's top.
+* Every period then has both edges of each pulse: the edges re-set the power stage's pulsed level
+* shifters, whose latches otherwise keep a stale state while a duty sits at 100 %, and the off time
+* refreshes Q4's reservoir. 52 ns covers both dead times and about two refresh time constants.
+* one IBIAS unit (5 uA) into 400 fF reaches the inverter trip near 0.6 V
+xselbn selb sel AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
+xselbp selb sel VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
+xbsrc bsrc IBIAS VCTL VCTL sg13_lv_pmos w=1u l=1u ng=1
+xbsw bcap selb bsrc VCTL sg13_lv_pmos w=1u l=0.13u ng=1
+xbrst bcap selb AGND AGND sg13_lv_nmos w=1u l=0.13u ng=1
+xcblank bcap AGND cap_cmim w=16.3e-6 l=16.3e-6
+* trip inverter, its input slope of about 12 mV/ns keeps its own edge slow
+xbtrn btrip bcap AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbtrp btrip bcap VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
+* BLANK = sel and not tripped, NAND then inverter
+xbn1 blankb sel bn AGND sg13_lv_nmos w=1u l=0.13u ng=1
+xbn2 bn btrip AGND AGND sg13_lv_nmos w=1u l=0.13u ng=1
+xbp1 blankb sel VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
+xbp2 blankb btrip VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
+xbon BLANK blankb AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbop BLANK blankb VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
 
 * estimated wire load
 cwire_ramp RAMP AGND 20f

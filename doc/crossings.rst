@@ -93,11 +93,10 @@ rows, at every crossing.
 Runs
 ----
 
-The circuits are those of commit fe1a075.
-The work tree had uncommitted changes to these files under cells and benches, which were run as
-they stood: ``cells/balance_core.spice``, ``benches/crossings.toml``.
+The circuits are those of commit f493994.
+The work tree had no uncommitted changes under cells or benches.
 
-The whole run took 17.0 min of wall time with 3 runs at once, and 36.8 min of ngspice CPU time over 28 runs that printed their cost.
+The whole run took 25.5 min of wall time with 3 runs at once, and 59.5 min of ngspice CPU time over 28 runs that printed their cost.
 The configuration that the runs use is written to build/crossings/crossings.toml. It takes the
 cells, SPICE settings and testbenches of the project's configuration and none of its rows, and
 includes the crossing corners from benches/crossings.toml.
@@ -117,27 +116,19 @@ These runs failed or missed a row:
    * - slow_hot
      - converter
      - power_stage, ramp, pwm_comparator
-     - row regulation missed: -78.515 mV against -24 to 24
+     - row regulation missed: -86.241 mV against -24 to 24
    * - slow_hot
      - converter
      - power_stage, ramp, pwm_comparator
-     - row ripple missed: 54.01 mV against at most 10
+     - row ripple missed: 48.071 mV against at most 10
    * - fast_hot_low
      - converter
      - power_stage, ramp, pwm_comparator
-     - row regulation missed: -28.481 mV against -24 to 24
-   * - fast_hot_low
-     - converter
-     - power_stage, ramp, pwm_comparator
-     - row switch_vds_stress missed: 3.0254 V against at most 3
+     - row ripple missed: 11.576 mV against at most 10
    * - slow_fast_passives
      - converter
      - power_stage, ramp, pwm_comparator
-     - row ripple missed: 27.939 mV against at most 10
-   * - slow_fast_passives
-     - converter
-     - power_stage, ramp, pwm_comparator
-     - row switch_vds_stress missed: 3.1149 V against at most 3
+     - row ripple missed: 16.244 mV against at most 10
 
 The worst figure of each row over the crossings, and the crossings where a failed run left it unjudged:
 
@@ -153,42 +144,42 @@ The worst figure of each row over the crossings, and the crossings where a faile
      - Not judged at
    * - regulation
      - -24 to 24
-     - -78.515
+     - -86.241
      - mV
      - slow_hot
      - missed
      -
    * - ripple
      - at most 10
-     - 54.01
+     - 48.071
      - mV
      - slow_hot
      - missed
      -
    * - ripple_stretch (stretch)
      - at most 5
-     - 54.01
+     - 48.071
      - mV
      - slow_hot
      - missed
      -
    * - switch_vds_stress (stretch, bounded by a goal)
      - at most 3
-     - 3.1149
+     - 2.7334
      - V
-     - slow_fast_passives
-     - missed
+     - fast_slow_passives
+     - met
      -
    * - switch_vgs_stress (stretch, bounded by a goal)
      - at most 3
-     - 2.3402
+     - 2.3428
      - V
      - fast_slow_passives
      - met
      -
    * - enable_low_q1
      - at most 3
-     - 1.4848
+     - 1.485
      - V
      - fast_slow_passives
      - met
@@ -202,14 +193,14 @@ The worst figure of each row over the crossings, and the crossings where a faile
      -
    * - enable_low_q3
      - at most 3
-     - 0.5004
+     - 0.50047
      - V
      - slow_fast_passives
      - met
      -
    * - enable_low_q4
      - at most 3
-     - 0.49923
+     - 0.49926
      - V
      - slow_fast_passives
      - met
@@ -263,19 +254,19 @@ slow_hot
    * - converter
      - ``signoff sim build/crossings/crossings.toml converter --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --at iload=0.2 --out build/crossings/runs/slow_hot/converter``
      - 0
-     - 437
+     - 697
    * - enable_low
      - ``signoff sim build/crossings/crossings.toml enable_low --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --at vin=3.6 --out build/crossings/runs/slow_hot/enable_low``
      - 0
-     - 41
+     - 75
    * - error_amp_loop
      - ``signoff sim build/crossings/crossings.toml error_amp_loop --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_hot/error_amp_loop``
      - 0
-     - 1
+     - 2
    * - ea_offset
      - ``signoff sim build/crossings/crossings.toml ea_offset --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_hot/ea_offset``
      - 0
-     - 1
+     - 2
    * - noise
      - ``signoff sim build/crossings/crossings.toml noise --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_hot/noise``
      - 0
@@ -287,7 +278,7 @@ slow_hot
    * - cmfb_loop
      - ``signoff sim build/crossings/crossings.toml cmfb_loop --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_hot/cmfb_loop``
      - 0
-     - 1
+     - 3
 
 .. list-table::
    :header-rows: 1
@@ -300,281 +291,288 @@ slow_hot
      - Limit
      - Status
    * - converter
-     - ramp_low
-     - 0.17385
+     - first_top
+     - 0.47254
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - first_bottom
+     - 0.20412
      -
      -
      -
      - no row here
    * - converter
      - ramp_high
-     - 0.43587
+     - 0.44389
      -
      -
      -
      - no row here
    * - converter
      - vout_mean
-     - 1.1215
+     - 1.1138
      -
      -
      -
      - no row here
    * - converter
      - vout_pp
-     - 0.05401
+     - 0.048071
      -
      -
      -
      - no row here
    * - converter
      - vcf_mean
-     - 1.668
+     - 1.7238
      -
      -
      -
      - no row here
    * - converter
      - vcf_early
-     - 1.6029
+     - 1.6469
      -
      -
      -
      - no row here
    * - converter
      - vcf_late
-     - 1.7393
+     - 1.8007
      -
      -
      -
      - no row here
    * - converter
      - pvin
-     - 0.24319
+     - 0.29287
      -
      -
      -
      - no row here
    * - converter
      - pctl
-     - 0.0003046
+     - 0.00029904
      -
      -
      -
      - no row here
    * - converter
      - ictl
-     - -0.00028204
+     - -0.00027689
      -
      -
      -
      - no row here
    * - converter
      - vout_first
-     - 1.1534
+     - 1.1385
      -
      -
      -
      - no row here
    * - converter
      - vout_last
-     - 1.0994
+     - 1.0904
      -
      -
      -
      - no row here
    * - converter
      - vcf_first
-     - 1.5888
+     - 1.6101
      -
      -
      -
      - no row here
    * - converter
      - vcf_last
-     - 1.7937
+     - 1.8445
      -
      -
      -
      - no row here
    * - converter
      - vin_mean
-     - 2.991
+     - 2.9892
      -
      -
      -
      - no row here
    * - converter
      - cfp_mean
-     - 2.9027
+     - 2.9224
      -
      -
      -
      - no row here
    * - converter
      - cfn_mean
-     - 1.232
+     - 1.1956
      -
      -
      -
      - no row here
    * - converter
      - vout_error_mv
-     - -78.515
+     - -86.241
      - mV
      - regulation
      - -24 to 24
      - missed
    * - converter
      - ripple_mvpp
-     - 54.01
+     - 48.071
      - mV
      - ripple
      - at most 10
      - missed
    * - converter
      - ripple_mvpp
-     - 54.01
+     - 48.071
      - mV
      - ripple_stretch (stretch)
      - at most 5
      - missed
    * - converter
      - vcf_error_mv
-     - 168.03
+     - 223.76
      - mV
      -
      -
      - no row here
    * - converter
      - vcf_drift_mv
-     - 136.39
+     - 153.77
      - mV
      -
      -
      - no row here
    * - converter
      - efficiency_pct
-     - 105.43
+     - 100.25
      - \%
      -
      -
      - no row here
    * - converter
      - stored_w
-     - 0.030755
+     - 0.070967
      - W
      -
      -
      - no row here
    * - converter
      - control_current_ma
-     - 0.29698
+     - 0.2918
      - mA
      -
      -
      - no row here
    * - converter
      - divider_ma
-     - 0.014939
+     - 0.014905
      - mA
      -
      -
      - no row here
    * - converter
      - q1_vds_peak_v
-     - 2.1689
+     - 2.0504
      - V
      -
      -
      - no row here
    * - converter
      - q1_vgs_peak_v
-     - 1.851
+     - 1.8847
      - V
      -
      -
      - no row here
    * - converter
      - q2_vds_peak_v
-     - 2.1215
+     - 2.0852
      - V
      -
      -
      - no row here
    * - converter
      - q2_vgs_peak_v
-     - 0.026162
+     - 0.026079
      - V
      -
      -
      - no row here
    * - converter
      - q3_vds_peak_v
-     - 0.15079
+     - 0.1393
      - V
      -
      -
      - no row here
    * - converter
      - q3_vgs_peak_v
-     - 1.8796
+     - 1.8571
      - V
      -
      -
      - no row here
    * - converter
      - q4_vds_peak_v
-     - 1.681
+     - 1.6712
      - V
      -
      -
      - no row here
    * - converter
      - q4_vgs_peak_v
-     - 1.587
+     - 1.5059
      - V
      -
      -
      - no row here
    * - converter
      - switch_vds_peak_v
-     - 2.1689
+     - 2.0852
      - V
      - switch_vds_stress (stretch, bounded by a goal)
      - at most 3
      - met
    * - converter
      - switch_vgs_peak_v
-     - 1.8796
+     - 1.8847
      - V
      - switch_vgs_stress (stretch, bounded by a goal)
      - at most 3
      - met
    * - enable_low
      - q1_fall
-     - 1.8076
+     - 1.8154
      -
      -
      -
      - no row here
    * - enable_low
      - q2_fall
-     - 2.1141
+     - 1.9442
      -
      -
      -
      - no row here
    * - enable_low
      - q3_fall
-     - 1.2019
+     - 2.3595
      -
      -
      -
      - no row here
    * - enable_low
      - q4_fall
-     - 2.2168
+     - 0.85882
      -
      -
      -
@@ -588,63 +586,63 @@ slow_hot
      - met
    * - enable_low
      - q2_vds_v
-     - 2.2219
+     - 2.2221
      - V
      - enable_low_q2
      - at most 3
      - met
    * - enable_low
      - q3_vds_v
-     - 0.42203
+     - 0.42219
      - V
      - enable_low_q3
      - at most 3
      - met
    * - enable_low
      - q4_vds_v
-     - 0.41564
+     - 0.41572
      - V
      - enable_low_q4
      - at most 3
      - met
    * - enable_low
      - cfp_v
-     - 2.2155
+     - 2.2156
      - V
      -
      -
      - no row here
    * - enable_low
      - cfn_v
-     - 0.41564
+     - 0.41572
      - V
      -
      -
      - no row here
    * - enable_low
      - q1_vds_peak_v
-     - 1.8172
+     - 1.8171
      - V
      -
      -
      - no row here
    * - enable_low
      - q2_vds_peak_v
-     - 2.2661
+     - 2.2662
      - V
      -
      -
      - no row here
    * - enable_low
      - q3_vds_peak_v
-     - 1.2019
+     - 2.3595
      - V
      -
      -
      - no row here
    * - enable_low
      - q4_vds_peak_v
-     - 2.2168
+     - 0.85882
      - V
      -
      -
@@ -824,19 +822,19 @@ fast_hot_low
    * - converter
      - ``signoff sim build/crossings/crossings.toml converter --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --at iload=0.2 --out build/crossings/runs/fast_hot_low/converter``
      - 0
-     - 511
+     - 894
    * - enable_low
      - ``signoff sim build/crossings/crossings.toml enable_low --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --at vin=3.6 --out build/crossings/runs/fast_hot_low/enable_low``
      - 0
-     - 43
+     - 70
    * - error_amp_loop
      - ``signoff sim build/crossings/crossings.toml error_amp_loop --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_hot_low/error_amp_loop``
      - 0
-     - 1
+     - 2
    * - ea_offset
      - ``signoff sim build/crossings/crossings.toml ea_offset --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_hot_low/ea_offset``
      - 0
-     - 1
+     - 2
    * - noise
      - ``signoff sim build/crossings/crossings.toml noise --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_hot_low/noise``
      - 0
@@ -844,11 +842,11 @@ fast_hot_low
    * - balance_offset
      - ``signoff sim build/crossings/crossings.toml balance_offset --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_hot_low/balance_offset``
      - 0
-     - 1
+     - 3
    * - cmfb_loop
      - ``signoff sim build/crossings/crossings.toml cmfb_loop --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_hot_low/cmfb_loop``
      - 0
-     - 1
+     - 2
 
 .. list-table::
    :header-rows: 1
@@ -861,323 +859,330 @@ fast_hot_low
      - Limit
      - Status
    * - converter
-     - ramp_low
-     - 0.13161
+     - first_top
+     - 0.4956
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - first_bottom
+     - 0.15774
      -
      -
      -
      - no row here
    * - converter
      - ramp_high
-     - 0.45604
+     - 0.40736
      -
      -
      -
      - no row here
    * - converter
      - vout_mean
-     - 1.1715
+     - 1.1902
      -
      -
      -
      - no row here
    * - converter
      - vout_pp
-     - 0.0085488
+     - 0.011576
      -
      -
      -
      - no row here
    * - converter
      - vcf_mean
-     - 1.477
+     - 1.4493
      -
      -
      -
      - no row here
    * - converter
      - vcf_early
-     - 1.5083
+     - 1.4477
      -
      -
      -
      - no row here
    * - converter
      - vcf_late
-     - 1.4531
+     - 1.4477
      -
      -
      -
      - no row here
    * - converter
      - pvin
-     - 0.35408
+     - 0.42271
      -
      -
      -
      - no row here
    * - converter
      - pctl
-     - 0.00031905
+     - 0.00032016
      -
      -
      -
      - no row here
    * - converter
      - ictl
-     - -0.00029542
+     - -0.00029645
      -
      -
      -
      - no row here
    * - converter
      - vout_first
-     - 1.1721
+     - 1.185
      -
      -
      -
      - no row here
    * - converter
      - vout_last
-     - 1.1745
+     - 1.1961
      -
      -
      -
      - no row here
    * - converter
      - vcf_first
-     - 1.5232
+     - 1.4555
      -
      -
      -
      - no row here
    * - converter
      - vcf_last
-     - 1.4558
+     - 1.4802
      -
      -
      -
      - no row here
    * - converter
      - vin_mean
-     - 2.987
+     - 2.9844
      -
      -
      -
      - no row here
    * - converter
      - cfp_mean
-     - 2.2329
+     - 2.2488
      -
      -
      -
      - no row here
    * - converter
      - cfn_mean
-     - 0.75682
+     - 0.79913
      -
      -
      -
      - no row here
    * - converter
      - vout_error_mv
-     - -28.481
+     - -9.832
      - mV
      - regulation
      - -24 to 24
-     - missed
-   * - converter
-     - ripple_mvpp
-     - 8.5488
-     - mV
-     - ripple
-     - at most 10
      - met
    * - converter
      - ripple_mvpp
-     - 8.5488
+     - 11.576
+     - mV
+     - ripple
+     - at most 10
+     - missed
+   * - converter
+     - ripple_mvpp
+     - 11.576
      - mV
      - ripple_stretch (stretch)
      - at most 5
      - missed
    * - converter
      - vcf_error_mv
-     - -22.969
+     - -50.664
      - mV
      -
      -
      - no row here
    * - converter
      - vcf_drift_mv
-     - -55.146
+     - -0.05
      - mV
      -
      -
      - no row here
    * - converter
      - efficiency_pct
-     - 59.63
+     - 62.526
      - \%
      -
      -
      - no row here
    * - converter
      - stored_w
-     - -0.038537
+     - 0.042341
      - W
      -
      -
      - no row here
    * - converter
      - control_current_ma
-     - 0.31124
+     - 0.31238
      - mA
      -
      -
      - no row here
    * - converter
      - divider_ma
-     - 0.015819
+     - 0.015934
      - mA
      -
      -
      - no row here
    * - converter
      - q1_vds_peak_v
-     - 2.9043
+     - 2.5463
      - V
      -
      -
      - no row here
    * - converter
      - q1_vgs_peak_v
-     - 1.6624
+     - 1.6241
      - V
      -
      -
      - no row here
    * - converter
      - q2_vds_peak_v
-     - 3.0254
+     - 2.6031
      - V
      -
      -
      - no row here
    * - converter
      - q2_vgs_peak_v
-     - 1.8812
+     - 1.6935
      - V
      -
      -
      - no row here
    * - converter
      - q3_vds_peak_v
-     - 1.7965
+     - 1.4997
      - V
      -
      -
      - no row here
    * - converter
      - q3_vgs_peak_v
-     - 1.8711
+     - 1.7765
      - V
      -
      -
      - no row here
    * - converter
      - q4_vds_peak_v
-     - 1.9026
+     - 1.6992
      - V
      -
      -
      - no row here
    * - converter
      - q4_vgs_peak_v
-     - 1.4638
+     - 1.3048
      - V
      -
      -
      - no row here
    * - converter
      - switch_vds_peak_v
-     - 3.0254
+     - 2.6031
      - V
      - switch_vds_stress (stretch, bounded by a goal)
      - at most 3
-     - missed
+     - met
    * - converter
      - switch_vgs_peak_v
-     - 1.8812
+     - 1.7765
      - V
      - switch_vgs_stress (stretch, bounded by a goal)
      - at most 3
      - met
    * - enable_low
      - q1_fall
-     - 1.8069
+     - 1.808
      -
      -
      -
      - no row here
    * - enable_low
      - q2_fall
-     - 1.886
+     - 1.9822
      -
      -
      -
      - no row here
    * - enable_low
      - q3_fall
-     - 1.2
+     - 2.3361
      -
      -
      -
      - no row here
    * - enable_low
      - q4_fall
-     - 2.1058
+     - 0.93547
      -
      -
      -
      - no row here
    * - enable_low
      - q1_vds_v
-     - 1.471
+     - 1.4713
      - V
      - enable_low_q1
      - at most 3
      - met
    * - enable_low
      - q2_vds_v
-     - 2.1221
+     - 2.1222
      - V
      - enable_low_q2
      - at most 3
      - met
    * - enable_low
      - q3_vds_v
-     - 0.32229
+     - 0.32234
      - V
      - enable_low_q3
      - at most 3
      - met
    * - enable_low
      - q4_vds_v
-     - 0.32906
+     - 0.32883
      - V
      - enable_low_q4
      - at most 3
      - met
    * - enable_low
      - cfp_v
-     - 2.1289
+     - 2.1287
      - V
      -
      -
      - no row here
    * - enable_low
      - cfn_v
-     - 0.32906
+     - 0.32883
      - V
      -
      -
@@ -1191,21 +1196,21 @@ fast_hot_low
      - no row here
    * - enable_low
      - q2_vds_peak_v
-     - 2.1957
+     - 2.1959
      - V
      -
      -
      - no row here
    * - enable_low
      - q3_vds_peak_v
-     - 1.2
+     - 2.3361
      - V
      -
      -
      - no row here
    * - enable_low
      - q4_vds_peak_v
-     - 2.1058
+     - 0.93547
      - V
      -
      -
@@ -1385,19 +1390,19 @@ slow_fast_passives
    * - converter
      - ``signoff sim build/crossings/crossings.toml converter --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --at iload=0.2 --out build/crossings/runs/slow_fast_passives/converter``
      - 0
-     - 513
+     - 870
    * - enable_low
      - ``signoff sim build/crossings/crossings.toml enable_low --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --at vin=3.6 --out build/crossings/runs/slow_fast_passives/enable_low``
      - 0
-     - 42
+     - 71
    * - error_amp_loop
      - ``signoff sim build/crossings/crossings.toml error_amp_loop --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_fast_passives/error_amp_loop``
      - 0
-     - 1
+     - 2
    * - ea_offset
      - ``signoff sim build/crossings/crossings.toml ea_offset --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_fast_passives/ea_offset``
      - 0
-     - 1
+     - 2
    * - noise
      - ``signoff sim build/crossings/crossings.toml noise --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_fast_passives/noise``
      - 0
@@ -1405,11 +1410,11 @@ slow_fast_passives
    * - balance_offset
      - ``signoff sim build/crossings/crossings.toml balance_offset --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_fast_passives/balance_offset``
      - 0
-     - 1
+     - 3
    * - cmfb_loop
      - ``signoff sim build/crossings/crossings.toml cmfb_loop --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_fast_passives/cmfb_loop``
      - 0
-     - 1
+     - 3
 
 .. list-table::
    :header-rows: 1
@@ -1422,288 +1427,295 @@ slow_fast_passives
      - Limit
      - Status
    * - converter
-     - ramp_low
-     - 0.12781
+     - first_top
+     - 0.46963
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - first_bottom
+     - 0.14597
      -
      -
      -
      - no row here
    * - converter
      - ramp_high
-     - 0.45391
+     - 0.39065
      -
      -
      -
      - no row here
    * - converter
      - vout_mean
-     - 1.2043
+     - 1.1932
      -
      -
      -
      - no row here
    * - converter
      - vout_pp
-     - 0.027939
+     - 0.016244
      -
      -
      -
      - no row here
    * - converter
      - vcf_mean
-     - 1.5061
+     - 1.469
      -
      -
      -
      - no row here
    * - converter
      - vcf_early
-     - 1.5034
+     - 1.4715
      -
      -
      -
      - no row here
    * - converter
      - vcf_late
-     - 1.5107
+     - 1.4679
      -
      -
      -
      - no row here
    * - converter
      - pvin
-     - 0.25063
+     - 0.324
      -
      -
      -
      - no row here
    * - converter
      - pctl
-     - 0.00029314
+     - 0.00029656
      -
      -
      -
      - no row here
    * - converter
      - ictl
-     - -0.00027143
+     - -0.0002746
      -
      -
      -
      - no row here
    * - converter
      - vout_first
-     - 1.2195
+     - 1.2031
      -
      -
      -
      - no row here
    * - converter
      - vout_last
-     - 1.1929
+     - 1.1881
      -
      -
      -
      - no row here
    * - converter
      - vcf_first
-     - 1.4811
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vcf_last
      - 1.4987
      -
      -
      -
      - no row here
    * - converter
+     - vcf_last
+     - 1.4904
+     -
+     -
+     -
+     - no row here
+   * - converter
      - vin_mean
-     - 2.9908
+     - 2.988
      -
      -
      -
      - no row here
    * - converter
      - cfp_mean
-     - 2.1659
+     - 2.2905
      -
      -
      -
      - no row here
    * - converter
      - cfn_mean
-     - 0.65953
+     - 0.8216
      -
      -
      -
      - no row here
    * - converter
      - vout_error_mv
-     - 4.307
+     - -6.774
      - mV
      - regulation
      - -24 to 24
      - met
    * - converter
      - ripple_mvpp
-     - 27.939
+     - 16.244
      - mV
      - ripple
      - at most 10
      - missed
    * - converter
      - ripple_mvpp
-     - 27.939
+     - 16.244
      - mV
      - ripple_stretch (stretch)
      - at most 5
      - missed
    * - converter
      - vcf_error_mv
-     - 6.132
+     - -30.966
      - mV
      -
      -
      - no row here
    * - converter
      - vcf_drift_mv
-     - 7.285
+     - -3.57
      - mV
      -
      -
      - no row here
    * - converter
      - efficiency_pct
-     - 79.395
+     - 65.276
      - \%
      -
      -
      - no row here
    * - converter
      - stored_w
-     - -0.052451
+     - -0.041298
      - W
      -
      -
      - no row here
    * - converter
      - control_current_ma
-     - 0.2872
+     - 0.29097
      - mA
      -
      -
      - no row here
    * - converter
      - divider_ma
-     - 0.015768
+     - 0.016377
      - mA
      -
      -
      - no row here
    * - converter
      - q1_vds_peak_v
-     - 2.7806
+     - 2.5388
      - V
      -
      -
      - no row here
    * - converter
      - q1_vgs_peak_v
-     - 1.6522
+     - 1.6337
      - V
      -
      -
      - no row here
    * - converter
      - q2_vds_peak_v
-     - 3.1149
+     - 2.6831
      - V
      -
      -
      - no row here
    * - converter
      - q2_vgs_peak_v
-     - 1.8041
+     - 1.7553
      - V
      -
      -
      - no row here
    * - converter
      - q3_vds_peak_v
-     - 2.0447
+     - 1.5731
      - V
      -
      -
      - no row here
    * - converter
      - q3_vgs_peak_v
-     - 1.5785
+     - 1.7278
      - V
      -
      -
      - no row here
    * - converter
      - q4_vds_peak_v
-     - 1.687
+     - 1.7157
      - V
      -
      -
      - no row here
    * - converter
      - q4_vgs_peak_v
-     - 1.5129
+     - 1.3986
      - V
      -
      -
      - no row here
    * - converter
      - switch_vds_peak_v
-     - 3.1149
+     - 2.6831
      - V
      - switch_vds_stress (stretch, bounded by a goal)
      - at most 3
-     - missed
+     - met
    * - converter
      - switch_vgs_peak_v
-     - 1.8041
+     - 1.7553
      - V
      - switch_vgs_stress (stretch, bounded by a goal)
      - at most 3
      - met
    * - enable_low
      - q1_fall
-     - 1.8094
+     - 1.8212
      -
      -
      -
      - no row here
    * - enable_low
      - q2_fall
-     - 2.3356
+     - 1.9462
      -
      -
      -
      - no row here
    * - enable_low
      - q3_fall
-     - 1.2037
+     - 2.4298
      -
      -
      -
      - no row here
    * - enable_low
      - q4_fall
-     - 2.2916
+     - 0.84561
      -
      -
      -
      - no row here
    * - enable_low
      - q1_vds_v
-     - 1.3009
+     - 1.3008
      - V
      - enable_low_q1
      - at most 3
@@ -1717,14 +1729,14 @@ slow_fast_passives
      - met
    * - enable_low
      - q3_vds_v
-     - 0.5004
+     - 0.50047
      - V
      - enable_low_q3
      - at most 3
      - met
    * - enable_low
      - q4_vds_v
-     - 0.49923
+     - 0.49926
      - V
      - enable_low_q4
      - at most 3
@@ -1738,35 +1750,35 @@ slow_fast_passives
      - no row here
    * - enable_low
      - cfn_v
-     - 0.49923
+     - 0.49926
      - V
      -
      -
      - no row here
    * - enable_low
      - q1_vds_peak_v
-     - 1.8211
+     - 1.8212
      - V
      -
      -
      - no row here
    * - enable_low
      - q2_vds_peak_v
-     - 2.3356
+     - 2.3321
      - V
      -
      -
      - no row here
    * - enable_low
      - q3_vds_peak_v
-     - 1.2038
+     - 2.4298
      - V
      -
      -
      - no row here
    * - enable_low
      - q4_vds_peak_v
-     - 2.2916
+     - 0.84561
      - V
      -
      -
@@ -1946,19 +1958,19 @@ fast_slow_passives
    * - converter
      - ``signoff sim build/crossings/crossings.toml converter --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --at iload=0.2 --out build/crossings/runs/fast_slow_passives/converter``
      - 0
-     - 585
+     - 836
    * - enable_low
      - ``signoff sim build/crossings/crossings.toml enable_low --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --at vin=3.6 --out build/crossings/runs/fast_slow_passives/enable_low``
      - 0
-     - 46
+     - 81
    * - error_amp_loop
      - ``signoff sim build/crossings/crossings.toml error_amp_loop --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_slow_passives/error_amp_loop``
      - 0
-     - 1
+     - 2
    * - ea_offset
      - ``signoff sim build/crossings/crossings.toml ea_offset --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_slow_passives/ea_offset``
      - 0
-     - 1
+     - 2
    * - noise
      - ``signoff sim build/crossings/crossings.toml noise --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_slow_passives/noise``
      - 0
@@ -1966,11 +1978,11 @@ fast_slow_passives
    * - balance_offset
      - ``signoff sim build/crossings/crossings.toml balance_offset --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_slow_passives/balance_offset``
      - 0
-     - 1
+     - 2
    * - cmfb_loop
      - ``signoff sim build/crossings/crossings.toml cmfb_loop --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_slow_passives/cmfb_loop``
      - 0
-     - 1
+     - 3
 
 .. list-table::
    :header-rows: 1
@@ -1983,253 +1995,260 @@ fast_slow_passives
      - Limit
      - Status
    * - converter
-     - ramp_low
-     - 0.15975
+     - first_top
+     - 0.50344
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - first_bottom
+     - 0.22151
      -
      -
      -
      - no row here
    * - converter
      - ramp_high
-     - 0.43409
+     - 0.50617
      -
      -
      -
      - no row here
    * - converter
      - vout_mean
-     - 1.1929
+     - 1.1934
      -
      -
      -
      - no row here
    * - converter
      - vout_pp
-     - 0.0053606
+     - 0.0062893
      -
      -
      -
      - no row here
    * - converter
      - vcf_mean
-     - 1.808
+     - 1.8072
      -
      -
      -
      - no row here
    * - converter
      - vcf_early
-     - 1.8081
+     - 1.8072
      -
      -
      -
      - no row here
    * - converter
      - vcf_late
-     - 1.808
+     - 1.8072
      -
      -
      -
      - no row here
    * - converter
      - pvin
-     - 0.30746
+     - 0.31185
      -
      -
      -
      - no row here
    * - converter
      - pctl
-     - 0.00039272
+     - 0.00040127
      -
      -
      -
      - no row here
    * - converter
      - ictl
-     - -0.00029752
+     - -0.000304
      -
      -
      -
      - no row here
    * - converter
      - vout_first
-     - 1.1903
+     - 1.1904
      -
      -
      -
      - no row here
    * - converter
      - vout_last
-     - 1.195
+     - 1.1961
      -
      -
      -
      - no row here
    * - converter
      - vcf_first
-     - 1.7985
+     - 1.8181
      -
      -
      -
      - no row here
    * - converter
      - vcf_last
-     - 1.7983
+     - 1.8177
      -
      -
      -
      - no row here
    * - converter
      - vin_mean
-     - 3.5906
+     - 3.5905
      -
      -
      -
      - no row here
    * - converter
      - cfp_mean
-     - 2.4066
+     - 2.406
      -
      -
      -
      - no row here
    * - converter
      - cfn_mean
-     - 0.59862
+     - 0.59879
      -
      -
      -
      - no row here
    * - converter
      - vout_error_mv
-     - -7.068
+     - -6.631
      - mV
      - regulation
      - -24 to 24
      - met
    * - converter
      - ripple_mvpp
-     - 5.3606
+     - 6.2893
      - mV
      - ripple
      - at most 10
      - met
    * - converter
      - ripple_mvpp
-     - 5.3606
+     - 6.2893
      - mV
      - ripple_stretch (stretch)
      - at most 5
      - missed
    * - converter
      - vcf_error_mv
-     - 8.027
+     - 7.203
      - mV
      -
      -
      - no row here
    * - converter
      - vcf_drift_mv
-     - -0.135
+     - -0.026
      - mV
      -
      -
      - no row here
    * - converter
      - efficiency_pct
-     - 80.36
+     - 79.833
      - \%
      -
      -
      - no row here
    * - converter
      - stored_w
-     - 0.010954
+     - 0.013284
      - W
      -
      -
      - no row here
    * - converter
      - control_current_ma
-     - 0.31207
+     - 0.31854
      - mA
      -
      -
      - no row here
    * - converter
      - divider_ma
-     - 0.014541
+     - 0.014539
      - mA
      -
      -
      - no row here
    * - converter
      - q1_vds_peak_v
-     - 2.6763
+     - 2.6842
      - V
      -
      -
      - no row here
    * - converter
      - q1_vgs_peak_v
-     - 1.9177
+     - 1.9192
      - V
      -
      -
      - no row here
    * - converter
      - q2_vds_peak_v
-     - 2.726
+     - 2.7334
      - V
      -
      -
      - no row here
    * - converter
      - q2_vgs_peak_v
-     - 1.9973
+     - 1.9962
      - V
      -
      -
      - no row here
    * - converter
      - q3_vds_peak_v
-     - 2.015
+     - 2.0136
      - V
      -
      -
      - no row here
    * - converter
      - q3_vgs_peak_v
-     - 2.3402
+     - 2.3428
      - V
      -
      -
      - no row here
    * - converter
      - q4_vds_peak_v
-     - 2.2113
+     - 2.2119
      - V
      -
      -
      - no row here
    * - converter
      - q4_vgs_peak_v
-     - 1.7065
+     - 1.7057
      - V
      -
      -
      - no row here
    * - converter
      - switch_vds_peak_v
-     - 2.726
+     - 2.7334
      - V
      - switch_vds_stress (stretch, bounded by a goal)
      - at most 3
      - met
    * - converter
      - switch_vgs_peak_v
-     - 2.3402
+     - 2.3428
      - V
      - switch_vgs_stress (stretch, bounded by a goal)
      - at most 3
@@ -2243,63 +2262,63 @@ fast_slow_passives
      - no row here
    * - enable_low
      - q2_fall
-     - 1.9447
+     - 2.1071
      -
      -
      -
      - no row here
    * - enable_low
      - q3_fall
-     - 1.2
+     - 2.4227
      -
      -
      -
      - no row here
    * - enable_low
      - q4_fall
-     - 2.0827
+     - 0.92742
      -
      -
      -
      - no row here
    * - enable_low
      - q1_vds_v
-     - 1.4848
+     - 1.485
      - V
      - enable_low_q1
      - at most 3
      - met
    * - enable_low
      - q2_vds_v
-     - 2.1314
+     - 2.1317
      - V
      - enable_low_q2
      - at most 3
      - met
    * - enable_low
      - q3_vds_v
-     - 0.33158
+     - 0.33184
      - V
      - enable_low_q3
      - at most 3
      - met
    * - enable_low
      - q4_vds_v
-     - 0.31531
+     - 0.31508
      - V
      - enable_low_q4
      - at most 3
      - met
    * - enable_low
      - cfp_v
-     - 2.1151
+     - 2.1149
      - V
      -
      -
      - no row here
    * - enable_low
      - cfn_v
-     - 0.31532
+     - 0.31508
      - V
      -
      -
@@ -2320,14 +2339,14 @@ fast_slow_passives
      - no row here
    * - enable_low
      - q3_vds_peak_v
-     - 1.2
+     - 2.4227
      - V
      -
      -
      - no row here
    * - enable_low
      - q4_vds_peak_v
-     - 2.0827
+     - 0.92742
      - V
      -
      -

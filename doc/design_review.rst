@@ -184,3 +184,53 @@ The move from trailing-edge to leading-edge pulses was written up and read by a 
      - minor
      - Not fixed yet. A project mismatch row over both ramps is the next step.
      - Listed in ``signoff/pending`` as ``ramp_mismatch``.
+
+Review of the duty limit and the shifter refresh
+------------------------------------------------
+
+The blanking pulse and the refresh window of the flying-domain shifters were read by a reviewer who had no part in them, after the first converter trials. The reviewer read the cells and the power-stage section of the plan and ran two block decks at tt, slow and fast (the power stage with its package, CF and inductor at 30 mA with eight D1 and D2 edge cases, and the ramp with its comparator), but no converter transient. The findings, with what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The first window opened at the D1 edge. In the dead time CFN sits 0.6 to 0.72 V below PGND, so a held set or reset leg conducts backwards and pulls the low latch node up to about PGND. The latch margin at an ordinary D1 rising edge fell from 0.96 to 0.99 V to 0.21 to 0.71 V, and Q2's driver input sat 0.61 to 0.67 V above CFN.
+     - serious
+     - The window now opens at d1dd, when Q1 or Q4 turns on, and still ends about 29 ns (tt) after the D1 edge.
+     - ``balance_recovery``, ``ripple`` and the efficiency rows at every corner.
+   * - 27
+     - When a D2 edge falls inside the window, set and reset of one shifter overlap by 150 to 340 ps, because reset comes straight from D2 while set waits for the NAND3. In the dead time after a D2 edge the incoming switch's latch gets neither.
+     - minor
+     - Not changed. The final state is the commanded one in every case that the reviewer ran.
+     - ``ripple`` and ``switch_vds_stress`` at slow, where the edges meet.
+   * - 28
+     - A D1 pulse shorter than the window (about 21 ns from d1dd) cancels the window for its own falling edge, because the window is the XNOR of D1's delayed copies.
+     - minor
+     - Not changed. Such pulses occur only in load and balance transients. Retriggerable one-shots would close the gap.
+     - ``load_step`` and ``balance_step`` at every corner.
+   * - 29
+     - The blanking ends every pulse 3.9 (fast) to 7.9 ns (slow) earlier than the ramp reset did, 0.8 to 1.6 % of duty, so the VC start was 3 to 5 mV off.
+     - minor
+     - Not changed. An earlier pulse end needs a higher VC, not a lower one. A trial with the duty term at zero started the tt 30 mA run 5.9 mV low, against 3.3 mV in the trial before it, which kept the fitted 1.0 % and opened the window at the D1 edge, so the term stays at 1.0 % until it is fitted again on the new modulator.
+     - ``regulation`` at every corner.
+   * - 30
+     - The blanking lasts 51 to 55 ns, not the 40 ns first written, and BLANK2 is 2.1 to 2.7 ns longer than BLANK1, which gives 0.5 % of duty difference when both phases saturate.
+     - minor
+     - Comments corrected to 52 ns. The limit of about 90 % duty is far from the 0.5 that the load needs.
+     - ``balance_recovery`` at every corner.
+   * - 31
+     - The window covers the slew with at least 8.6 ns to spare at fast and 21 ns at slow. The dead time measured 4.0 (tt), 6.2 (slow) and 2.9 ns (fast), above the plan's 2 to 4 ns at slow, as before this change.
+     - minor
+     - None.
+     - ``switch_vds_stress`` at every corner.
+   * - 32
+     - The added D1 to D2 skew is 25 to 110 ps against the 1 ns budget, and the held legs draw 105 to 384 uA while held, about 0.1 % of efficiency at 30 mA.
+     - minor
+     - None.
+     - ``vcf_error`` and the efficiency rows.
