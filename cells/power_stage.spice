@@ -55,11 +55,12 @@ xn4 gate pre lo lo sg13_hv_nmos w=80u l=0.45u ng=8
 xr in r agnd rppd w=0.5e-6 l=80e-6
 xc r agnd cap_cmim w=7e-6 l=7e-6
 * minimum inverters restore the slow RC edge
-* 45 fF on the first one's output holds its edge near 1.5 V/ns, so that a transient step cannot jump
+* 45 fF on each inverter's output holds its edge near 1.5 V/ns, so that a transient step cannot jump
 * the whole chain behind the slow RC node at once.
 xp1 outn r vctl vctl sg13_lv_pmos w=1u l=0.13u ng=1
 xn1 outn r agnd agnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 xcn outn agnd cap_cmim w=5.5e-6 l=5.5e-6
+xco out agnd cap_cmim w=5.5e-6 l=5.5e-6
 xp2 out outn vctl vctl sg13_lv_pmos w=1u l=0.13u ng=1
 xn2 out outn agnd agnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends power_stage_delay

@@ -132,6 +132,9 @@ CF error at 30 mA: the balance loop changed sign
 Timestep too small with the falling ramps
    The falling ramps made two new stops at the reset edge. The ramp now sweeps up through VTH at 40 mV/ns, so the comparator's gain stage slews at 1.3 V/ns into its output buffer, and Q1 turns off within a few ns of the ramp's own Schmitt trip. In a rerun with every node saved, the buffer, the power-stage logic and the ramp's reset chain were all mid-edge when the step failed. The first inverter of each comparator's buffer and the second inverter of each ramp's reset buffer now carry 45 fF as well, the same fix as for the slow edges above.
 
+Timestep too small at the dead-time output
+   The whole ``.ci/run`` of the commit that brought the duty limit and the shifter refresh stopped once, in the slow 200 mA converter run at 3.4986 us. A rerun of that deck with every node saved stopped at the same time. In its last accepted points D2 had risen 6 ns before, Q3 was off with SW on its body diode, and the second inverter of the D2 dead-time delay (d2d) was mid-edge at about 1.2 V/ns. The next step would have taken the NAND3, the set gate and the Q2 shifter's latch behind it at once. The delay's second inverter now carries 45 fF as well, as the first one already did, and the rerun with that change completed its 15 us (ripple 8.8 mV pp). Both dead-time paths grow alike, by about 0.3 ns.
+
 Junction areas
    The cells give no as, ad, ps or pd. The kit's sg13_lv and sg13_hv subcircuits compute all four from w, ng, z1 and z2 when they are left at zero (read in the kit's model files, not checked in an operating-point print), and every device gives w and ng as drawn.
 
