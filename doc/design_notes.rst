@@ -25,10 +25,10 @@ Control rail without on-chip decoupling
    VCTL and AGND each reach the board through 1 nH of package, and the chip had only device capacitance between them. In a trial copy of the fast-corner 200 mA converter deck (schematic, 1 ns maximum step, run outside the benches) the on-chip rail moved between 1.280 and 1.354 V around its 1.32 V, and AGND by up to 26 mV, at the logic edges. The power stage now carries 100 pF from VCTL to AGND with a 4 Ohm rppd damper, near the characteristic impedance of the 2 nH and 100 pF.
 
 Stale shifter state at full duty
-   At the slow corner the balance step diverged: CF fell from 1.70 to 1.57 V and then rose past 1.90 V. A rerun with the modulator nodes saved showed the DDA's clamped output putting VTH2 above the ramp's top, so D2 stayed high for the whole 12 us run. The shifters of Q2 and Q3 flip only on the set and reset pulses of a D2 edge, and with no edge they kept the state of the operating point, Q2 off and Q3 on. CF then only charged, the DDA raised VTH2 further, and D1 reached 100 % as well, which also stops the refresh of Q4's reservoir. The crossing at ss, 1.08 V and 85 C failed the same way at 200 mA. Each ramp now sends a blanking pulse of about 52 ns from its own clock edge to its comparator's output NOR, so no pulse runs past its clock edge and every period has both edges of each phase. The duty of each phase is limited to about 90 %.
+   At the slow corner the balance step diverged: CF fell from 1.70 to 1.57 V and then rose past 1.90 V. A trial copy of the slow balance-step deck, with the modulator nodes saved, showed the DDA's clamped output putting VTH2 above the ramp's top, so D2 stayed high for the whole 12 us run. The shifters of Q2 and Q3 flip only on the set and reset pulses of a D2 edge, and with no edge they kept the state of the operating point, Q2 off and Q3 on. CF then only charged, the DDA raised VTH2 further, and D1 reached 100 % as well, which also stops the refresh of Q4's reservoir. The crossing at ss, 1.08 V and 85 C failed the same way at 200 mA. Each ramp now sends a blanking pulse of about 52 ns from its own clock edge to its comparator's output NOR, so no pulse runs past its clock edge and every period has both edges of each phase. The duty of each phase is limited to about 90 %. The whole run of commit a35832e recovered the 200 mV step in 5.76 (tt), 6.29 (slow) and 7.31 us (fast).
 
 Q2 and Q3 on together after a flying-domain slew
-   With the blanking in place the slow balance step settled, but CF fell by about 40 mV in single periods. In those periods a D2 falling edge came about 3 ns after a D1 rising edge. Q2's reset pulse ended while Q1 turned on and the flying domain slewed up by VIN - VCF, and Q2's latch came back on. Q2 and Q3 then shorted CF until the next D2 edge. During a window from d1dd, when Q1 or Q4 turns on, to about 29 ns after each D1 edge, the Q2 and Q3 shifters now get their present command as a set or reset. A first version opened the window at the D1 edge itself. A second reading of the change found that in the dead time CFN sits a diode drop below PGND, so a held leg conducts backwards and pulls the low latch node up by about 0.7 V, which left 0.2 to 0.7 V of latch margin at every D1 rising edge. The window now starts after the dead time.
+   With the blanking in place the slow balance step settled, but in a trial copy with the nodes saved CF fell by about 40 mV in single periods. In those periods a D2 falling edge came about 3 ns after a D1 rising edge. Q2's reset pulse ended while Q1 turned on and the flying domain slewed up by VIN - VCF, and Q2's latch came back on. Q2 and Q3 then shorted CF until the next D2 edge. During a window from d1dd, when Q1 or Q4 turns on, to about 29 ns after each D1 edge, the Q2 and Q3 shifters now get their present command as a set or reset. A first version opened the window at the D1 edge itself. A second reading of the change found that in the dead time CFN sits a diode drop below PGND, so a held leg conducts backwards and pulls the low latch node up by about 0.7 V, which left 0.2 to 0.7 V of latch margin at every D1 rising edge. The window now starts after the dead time.
 
 Error amplifier, ramps and comparators
 --------------------------------------
@@ -133,7 +133,7 @@ Timestep too small with the falling ramps
    The falling ramps made two new stops at the reset edge. The ramp now sweeps up through VTH at 40 mV/ns, so the comparator's gain stage slews at 1.3 V/ns into its output buffer, and Q1 turns off within a few ns of the ramp's own Schmitt trip. In a rerun with every node saved, the buffer, the power-stage logic and the ramp's reset chain were all mid-edge when the step failed. The first inverter of each comparator's buffer and the second inverter of each ramp's reset buffer now carry 45 fF as well, the same fix as for the slow edges above.
 
 Timestep too small at the dead-time output
-   The whole ``.ci/run`` of the commit that brought the duty limit and the shifter refresh stopped once, in the slow 200 mA converter run at 3.4986 us. A rerun of that deck with every node saved stopped at the same time. In its last accepted points D2 had risen 6 ns before, Q3 was off with SW on its body diode, and the second inverter of the D2 dead-time delay (d2d) was mid-edge at about 1.2 V/ns. The next step would have taken the NAND3, the set gate and the Q2 shifter's latch behind it at once. The delay's second inverter now carries 45 fF as well, as the first one already did, and the rerun with that change completed its 15 us (ripple 8.8 mV pp). Both dead-time paths grow alike, by about 0.3 ns.
+   The whole ``.ci/run`` of the commit that brought the duty limit and the shifter refresh stopped once, in the slow 200 mA converter run at 3.4986 us. A rerun of that deck with every node saved stopped at the same time. In its last accepted points D2 had risen 6 ns before, Q3 was off with SW on its body diode, and the second inverter of the D2 dead-time delay (d2d) was mid-edge at about 1.2 V/ns. The next step would have taken the NAND3, the set gate and the Q2 shifter's latch behind it at once. The delay's second inverter now carries 45 fF as well, as the first one already did, and the rerun with that change completed its 15 us (ripple 8.8 mV pp). Both dead-time paths carry the same load, so the D1 and D2 delays stay matched.
 
 Junction areas
    The cells give no as, ad, ps or pd. The kit's sg13_lv and sg13_hv subcircuits compute all four from w, ng, z1 and z2 when they are left at zero (read in the kit's model files, not checked in an operating-point print), and every device gives w and ng as drawn.

@@ -106,7 +106,7 @@ The first circuit was reviewed by rerunning the whole sign-off on a clean clone 
    * - 13
      - A converter transient cost about 48 CPU-seconds per simulated microsecond, and the whole sign-off 706 CPU-minutes, against a CI of 120 minutes that may run on two cores.
      - serious
-     - Duplicate runs removed by the lock. KLU for the transients, merged unit devices, VC started from the measured ramp range, CF presettled at 30 mA, 5 us windows, the code step in a DC bench. The whole sign-off now takes 226.4 CPU-minutes and 38 minutes on 8 cores, so the CPU goal is not met yet (see the cost section of the design notes).
+     - Duplicate runs removed by the lock. KLU for the transients, merged unit devices, VC started from the measured ramp range, CF presettled at 30 mA, 5 us windows, the code step in a DC bench. After the duty limit and the shifter refresh, with the extracted core, the whole sign-off of commit a35832e took 270.0 CPU-minutes and 44 minutes on 8 cores, so neither goal is met yet (README, cost of the sign-off).
      - ``.ci/run`` prints the ngspice CPU minutes summed from every run log, and the wall time.
    * - 14
      - Transients stopped with "timestep too small" (tt 30 mA converter at 43.5 us, slow load step at 14.3 us).
@@ -116,8 +116,8 @@ The first circuit was reviewed by rerunning the whole sign-off on a clean clone 
    * - 15
      - Slow corner, 3.0 V, 200 mA: D near 0.48, phases stop alternating, ripple 35.1 mV pp.
      - serious
-     - Not fixed yet.
-     - ``ripple`` at slow, listed in ``signoff/pending``.
+     - Fixed by the leading-edge modulator, the duty limit and the refresh of the flying-domain shifters while CF slews (design notes). The whole run of commit a35832e gave 8.79 mV pp at slow, with the output still settling by about 8 mV across the window.
+     - ``ripple`` at every corner.
    * - 16
      - Systematic CF error at 30 mA of -38 to -44 mV at slow and fast, against a 25 mV budget.
      - serious
@@ -126,7 +126,7 @@ The first circuit was reviewed by rerunning the whole sign-off on a clean clone 
    * - 17
      - Peak Vds of 2.90 V at slow against 3.0 V.
      - minor
-     - Not changed yet, since the power stage is unchanged.
+     - The power stage's switches and drivers are unchanged. The peak at slow rose to 3.21 V on the leading-edge modulator and fell to 2.80 V with the duty limit and the shifter refresh (2.59 V at tt, 2.73 V at fast, whole run of commit a35832e). Which edge made the 3.21 V peak was not isolated.
      - ``switch_vds_stress`` and its goal.
    * - 18
      - The EN-low operating point converged only through ngspice's transient fallback.

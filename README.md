@@ -40,37 +40,54 @@ The balance core is drawn (`make core`) and every bench simulates its extracted 
 
 ## Results
 
-All figures come from the schematic, with estimated wire loads and no extracted layout, and nothing comes from a model yet. They were made by one whole `.ci/run` (which runs `make test`, so pytest and then `signoff run signoff/hamfly.toml`) on a clean clone of the commit that made every transient complete (slew-limited inverters after the slow edges, a 0.24 ns maximum step). That run ended SIGNOFF FAIL only because the CF error at fast and 30 mA was not yet on the list of open items; it is listed now. After that run only `signoff/pending`, this section and the design notes changed, and a second whole `.ci/run` on a clean clone of that commit ended SIGNOFF OPEN with the same figures (226.5 CPU-minutes, 37 minutes).
+The figures below come from one whole `.ci/run` on a clean clone of commit a35832e, with an empty HOME. It runs pytest, then `signoff run` on `signoff/hamfly.toml` and on `signoff/balance_core.toml`. The first ended SIGNOFF OPEN, with every binding row met at tt, slow and fast and only the model and the code selection logic open. The second ended SIGNOFF PASS. Every converter bench simulates the schematic of the power stage, the error amplifier, the ramps, the comparators and the Vt string, with the balance core's extracted layout (`make netlist`). Nothing comes from a model yet.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Output error at 100 mA, 3.3 V (regulation_tt) | +-12 mV | +2.28 mV | | |
-| Output error at 30 mA (regulation) | +-24 mV | +3.93 mV | +7.81 mV | +2.36 mV |
-| Output error at 200 mA (regulation) | +-24 mV | +2.14 mV | -12.6 mV | +0.35 mV |
-| Output ripple at 200 mA | 10 mV pp | 1.97 mV | 22.7 mV (missed) | 1.28 mV |
-| CF error at 30 mA, code 000 (vcf_error) | +-100 mV | -57.6 mV | +36.2 mV | -105.4 mV (missed) |
-| CF drift across the 5 us window at 30 mA | printed | -3.1 mV | +3.8 mV | -2.5 mV |
-| CF error from mismatch, 3 sigma of 30 samples | +-100 mV | -31.6 to +55.0 mV over the three corners (fast worst) | | |
-| DDA gain at the real tap voltages (30 samples, `balance_offset` logs) | 20 to 40 (plan) | 23.7 to 30.5 | 31.8 to 41.6 | 13.5 to 18.1 (below the plan) |
-| CF recovery from 200 mV at 100 mA (balance_recovery) | 20 us | 8.93 us | 4.37 us | 17.2 us |
-| Efficiency at 100 mA, 3.3 V | 75 % | 87.4 % | 87.3 % | 86.0 % |
-| Load step 30 to 200 mA, undershoot | 60 mV | 27.4 mV | 57.2 mV | 29.3 mV |
-| Load step 30 to 200 mA, 1 % settling | 20 us | 11.3 us | 18.3 us | 9.79 us |
-| CMFB phase margin, loaded by both comparators | 50 deg | 58.9 deg | 64.8 deg | 56.1 deg |
+| Output error at 100 mA, 3.3 V (regulation_tt) | +-12 mV | -2.74 mV | | |
+| Output error at 30 mA (regulation) | +-24 mV | -2.17 mV | +11.2 mV | -1.88 mV |
+| Output error at 200 mA (regulation) | +-24 mV | -1.21 mV | +15.5 mV | -0.04 mV |
+| Output ripple at 200 mA | 10 mV pp | 2.55 mV | 8.79 mV | 4.41 mV |
+| CF error at 30 mA, code 000 (vcf_error) | +-100 mV | +1.79 mV | +1.49 mV | -0.27 mV |
+| CF drift across the 5 us window at 30 mA | printed | +0.01 mV | +0.20 mV | -0.08 mV |
+| CF error from mismatch, 3 sigma of 30 samples | +-100 mV | -47.1 to +47.3 mV | -45.0 to +44.6 mV | -50.8 to +50.7 mV |
+| Worst sum of the systematic and the 3-sigma CF error | +-100 mV | +49.1 mV | +46.1 mV | -51.0 mV |
+| CF recovery from 200 mV at 100 mA (balance_recovery) | 20 us | 5.76 us | 6.29 us | 7.31 us |
+| Efficiency at 100 mA, 3.3 V | 75 % | 85.2 % | 87.9 % | 83.5 % |
+| Load step 30 to 200 mA, undershoot | 60 mV | 29.2 mV | 6.06 mV | 29.2 mV |
+| Load step 30 to 200 mA, 1 % settling | 20 us | 12.0 us | 0 (never left the band) | 11.3 us |
+| CMFB phase margin, loaded by both comparators | 50 deg | 58.8 deg | 78.1 deg | 55.5 deg |
 | Error amplifier loop phase margin | 45 deg | 105.1 deg | 118.2 deg | 90.5 deg |
 | Output noise, 10 Hz to 100 kHz (estimate from .noise) | 60 uVrms | 25.7 uVrms | 23.8 uVrms | not bounded |
-| Control current at 100 mA, 3.3 V | 1 mA | 0.294 mA | | |
-| Largest abs(Vds) of the switches, 200 mA | 3.0 V | 2.58 V | 2.81 V | 2.71 V |
-| Largest abs(Vgs) of the switches, 200 mA | 3.0 V | 2.13 V | 1.81 V | 2.33 V |
+| Control current at 100 mA, 3.3 V | 1 mA | 0.304 mA | | |
+| Error amplifier offset at the output, 3 sigma of 30 samples | +-24 mV | -4.0 to +6.3 mV | -4.1 to +6.0 mV | -3.8 to +6.5 mV |
+| Largest abs(Vds) of the switches, 200 mA | 3.0 V | 2.59 V | 2.80 V | 2.73 V |
+| Largest abs(Vgs) of the switches, 200 mA | 3.0 V | 2.13 V | 1.75 V | 2.34 V |
 | CF set-point error at code 100 (vcf_code_step, DC) | +-50 mV | +3.82 mV | | |
-| Largest abs(Vds) with EN low, VIN 3.6 V (Q1) | 3.0 V | 2.30 V | 2.11 V | 2.34 V |
-| Largest abs(Vds) with EN low, VIN 3.6 V (Q4) | 3.0 V | 1.99 V | 1.07 V | 2.05 V |
+| Largest abs(Vds) with EN low, VIN 3.6 V (Q1 to Q4) | 3.0 V | 2.23 V | 2.30 V | 2.13 V |
 
-Open, and listed in `signoff/pending`: the CF error at fast and 30 mA is 5.4 mV outside its limit, and the slow corner misses the ripple limit at 200 mA, where the series drop of the switches puts each switch's duty near 0.5 (see `doc/design_notes.rst`). The sign-off also noted that the EN-low operating point converged only through ngspice's transient fallback.
+The balance core's own configuration judged DRC (zero errors), LVS (match), the capacitance extraction and its balance error under mismatch on the extracted netlist: -42.3 to +45.4 mV (tt), -41.0 to +43.4 mV (slow) and -44.6 to +47.9 mV (fast), 3 sigma of 30 samples against +-100 mV. Its planted layout slip was caught. The drawn core takes 0.532 mm2.
+
+The balance figures with the core's schematic next to its extracted layout, from `signoff sim ... --schematic` runs of the same benches on the same commit after that CI run:
+
+| Figure | Netlist | tt | slow | fast |
+|---|---|---|---|---|
+| CF error at 30 mA (vcf_error) | schematic | +0.54 mV | +0.49 mV | -0.65 mV |
+| | extracted | +1.79 mV | +1.49 mV | -0.27 mV |
+| CF error from mismatch, 3 sigma | schematic | -29.8 to +52.1 mV | -29.1 to +49.7 mV | -31.6 to +55.0 mV |
+| | extracted | -47.1 to +47.3 mV | -45.0 to +44.6 mV | -50.8 to +50.7 mV |
+| DDA gain at the real tap voltages, over 30 samples | schematic | 23.7 to 30.5 | 31.8 to 41.6 | 13.5 to 18.1 |
+| | extracted | 25.1 to 30.4 | 34.0 to 41.5 | 14.5 to 18.0 |
+| CMFB phase margin | schematic | 63.3 deg | 84.0 deg | 60.3 deg |
+| | extracted | 58.8 deg | 78.1 deg | 55.5 deg |
+
+The DDA gain at fast stays below the plan's 20 to 40. The CF error and the balance recovery at fast are met with it.
+
+Open, and listed in `signoff/pending`: the behavioural model, the code selection logic with its flow, CF precharge, the remaining planted faults and the datasheet, the converter at three crossings of the specification's ranges (`doc/crossings.rst`), the EN-low reservoir path, a mismatch row over the two ramps, and the cost of the sign-off below.
 
 ### Cost of the sign-off
 
-That run took 226.4 CPU-minutes of ngspice over 117 runs and 38 minutes of wall time for `make test` on 8 cores, against a goal of 200 CPU-minutes and 40 minutes, so the CPU goal is not met yet. The first circuit's sign-off took 706 CPU-minutes and 110 minutes. The costliest runs are the three load steps (18 to 20 minutes each), the three 30 mA converter runs (17 to 18 minutes) and the balance steps (up to 17 minutes). `.ci/run` prints both figures at its end, the CPU time summed from the `rusage` lines of every run log by `scripts/ngspice_cost.py`. The design notes say where the time goes and what was done about it.
+That run took 270.0 CPU-minutes of ngspice over 297 runs, and `make test` took 44 minutes 11 seconds on 8 cores. Both are over the goals of 200 CPU-minutes and 40 minutes, and the cost is listed in `signoff/pending`. The three load steps cost 23 to 26 minutes each, the nine converter runs 15 to 17 minutes each and the three balance steps 12 to 14 minutes each. Everything else takes under 2 minutes. In the slow 200 mA run 64 % of the time points sit at the 0.24 ns maximum step, so a period costs at least 2083 points, and each point costs about 10 ms. The duty limit and the shifter refresh added about 65 devices and several edge events to every period. The last whole run before them took 221 CPU-minutes, with the extracted core still in Magic's one-transistor-per-finger form. `.ci/run` prints both figures at its end, the CPU time summed from the `rusage` lines of every run log by `scripts/ngspice_cost.py`.
 
 ## Pins
 
