@@ -93,10 +93,10 @@ rows, at every crossing.
 Runs
 ----
 
-The circuits are those of commit f493994.
+The circuits are those of commit a35832e.
 The work tree had no uncommitted changes under cells or benches.
 
-The whole run took 25.5 min of wall time with 3 runs at once, and 59.5 min of ngspice CPU time over 28 runs that printed their cost.
+The whole run took 26.7 min of wall time with 3 runs at once, and 57.2 min of ngspice CPU time over 28 runs that printed their cost.
 The configuration that the runs use is written to build/crossings/crossings.toml. It takes the
 cells, SPICE settings and testbenches of the project's configuration and none of its rows, and
 includes the crossing corners from benches/crossings.toml.
@@ -104,31 +104,7 @@ includes the crossing corners from benches/crossings.toml.
 Summary
 -------
 
-These runs failed or missed a row:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Bench
-     - Blocks
-     - Failure
-   * - slow_hot
-     - converter
-     - power_stage, ramp, pwm_comparator
-     - row regulation missed: -86.241 mV against -24 to 24
-   * - slow_hot
-     - converter
-     - power_stage, ramp, pwm_comparator
-     - row ripple missed: 48.071 mV against at most 10
-   * - fast_hot_low
-     - converter
-     - power_stage, ramp, pwm_comparator
-     - row ripple missed: 11.576 mV against at most 10
-   * - slow_fast_passives
-     - converter
-     - power_stage, ramp, pwm_comparator
-     - row ripple missed: 16.244 mV against at most 10
+Every run completed and every figure met its row.
 
 The worst figure of each row over the crossings, and the crossings where a failed run left it unjudged:
 
@@ -144,63 +120,63 @@ The worst figure of each row over the crossings, and the crossings where a faile
      - Not judged at
    * - regulation
      - -24 to 24
-     - -86.241
+     - -11.928
      - mV
-     - slow_hot
-     - missed
+     - fast_slow_passives
+     - met
      -
    * - ripple
      - at most 10
-     - 48.071
+     - 9.4587
      - mV
-     - slow_hot
-     - missed
+     - fast_slow_passives
+     - met
      -
    * - ripple_stretch (stretch)
      - at most 5
-     - 48.071
+     - 9.4587
      - mV
-     - slow_hot
+     - fast_slow_passives
      - missed
      -
    * - switch_vds_stress (stretch, bounded by a goal)
      - at most 3
-     - 2.7334
+     - 2.9577
      - V
-     - fast_slow_passives
+     - fast_hot_low
      - met
      -
    * - switch_vgs_stress (stretch, bounded by a goal)
      - at most 3
-     - 2.3428
+     - 2.3489
      - V
      - fast_slow_passives
      - met
      -
    * - enable_low_q1
      - at most 3
-     - 1.485
+     - 1.4878
      - V
-     - fast_slow_passives
+     - fast_hot_low
      - met
      -
    * - enable_low_q2
      - at most 3
-     - 2.3003
+     - 2.2985
      - V
      - slow_fast_passives
      - met
      -
    * - enable_low_q3
      - at most 3
-     - 0.50047
+     - 0.49869
      - V
      - slow_fast_passives
      - met
      -
    * - enable_low_q4
      - at most 3
-     - 0.49926
+     - 0.49506
      - V
      - slow_fast_passives
      - met
@@ -254,19 +230,19 @@ slow_hot
    * - converter
      - ``signoff sim build/crossings/crossings.toml converter --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --at iload=0.2 --out build/crossings/runs/slow_hot/converter``
      - 0
-     - 697
+     - 785
    * - enable_low
      - ``signoff sim build/crossings/crossings.toml enable_low --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --at vin=3.6 --out build/crossings/runs/slow_hot/enable_low``
      - 0
-     - 75
+     - 72
    * - error_amp_loop
      - ``signoff sim build/crossings/crossings.toml error_amp_loop --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_hot/error_amp_loop``
      - 0
-     - 2
+     - 1
    * - ea_offset
      - ``signoff sim build/crossings/crossings.toml ea_offset --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_hot/ea_offset``
      - 0
-     - 2
+     - 1
    * - noise
      - ``signoff sim build/crossings/crossings.toml noise --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_hot/noise``
      - 0
@@ -278,7 +254,7 @@ slow_hot
    * - cmfb_loop
      - ``signoff sim build/crossings/crossings.toml cmfb_loop --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_hot/cmfb_loop``
      - 0
-     - 3
+     - 1
 
 .. list-table::
    :header-rows: 1
@@ -292,259 +268,259 @@ slow_hot
      - Status
    * - converter
      - first_top
-     - 0.47254
+     - 0.47326
      -
      -
      -
      - no row here
    * - converter
      - first_bottom
-     - 0.20412
+     - 0.20487
      -
      -
      -
      - no row here
    * - converter
      - ramp_high
-     - 0.44389
+     - 0.44364
      -
      -
      -
      - no row here
    * - converter
      - vout_mean
-     - 1.1138
+     - 1.2041
      -
      -
      -
      - no row here
    * - converter
      - vout_pp
-     - 0.048071
+     - 0.0013202
      -
      -
      -
      - no row here
    * - converter
      - vcf_mean
-     - 1.7238
+     - 1.4978
      -
      -
      -
      - no row here
    * - converter
      - vcf_early
-     - 1.6469
+     - 1.4978
      -
      -
      -
      - no row here
    * - converter
      - vcf_late
-     - 1.8007
+     - 1.4979
      -
      -
      -
      - no row here
    * - converter
      - pvin
-     - 0.29287
+     - 0.33005
      -
      -
      -
      - no row here
    * - converter
      - pctl
-     - 0.00029904
+     - 0.00030824
      -
      -
      -
      - no row here
    * - converter
      - ictl
-     - -0.00027689
+     - -0.00028542
      -
      -
      -
      - no row here
    * - converter
      - vout_first
-     - 1.1385
+     - 1.2045
      -
      -
      -
      - no row here
    * - converter
      - vout_last
-     - 1.0904
+     - 1.2039
      -
      -
      -
      - no row here
    * - converter
      - vcf_first
-     - 1.6101
+     - 1.5074
      -
      -
      -
      - no row here
    * - converter
      - vcf_last
-     - 1.8445
+     - 1.5071
      -
      -
      -
      - no row here
    * - converter
      - vin_mean
-     - 2.9892
+     - 2.9879
      -
      -
      -
      - no row here
    * - converter
      - cfp_mean
-     - 2.9224
+     - 2.1128
      -
      -
      -
      - no row here
    * - converter
      - cfn_mean
-     - 1.1956
+     - 0.61494
      -
      -
      -
      - no row here
    * - converter
      - vout_error_mv
-     - -86.241
+     - 4.056
      - mV
      - regulation
      - -24 to 24
-     - missed
+     - met
    * - converter
      - ripple_mvpp
-     - 48.071
+     - 1.3202
      - mV
      - ripple
      - at most 10
-     - missed
+     - met
    * - converter
      - ripple_mvpp
-     - 48.071
+     - 1.3202
      - mV
      - ripple_stretch (stretch)
      - at most 5
-     - missed
+     - met
    * - converter
      - vcf_error_mv
-     - 223.76
+     - -2.153
      - mV
      -
      -
      - no row here
    * - converter
      - vcf_drift_mv
-     - 153.77
+     - 0.006
      - mV
      -
      -
      - no row here
    * - converter
      - efficiency_pct
-     - 100.25
+     - 72.524
      - \%
      -
      -
      - no row here
    * - converter
      - stored_w
-     - 0.070967
+     - -0.0016865
      - W
      -
      -
      - no row here
    * - converter
      - control_current_ma
-     - 0.2918
+     - 0.29791
      - mA
      -
      -
      - no row here
    * - converter
      - divider_ma
-     - 0.014905
+     - 0.012493
      - mA
      -
      -
      - no row here
    * - converter
      - q1_vds_peak_v
-     - 2.0504
+     - 2.6782
      - V
      -
      -
      - no row here
    * - converter
      - q1_vgs_peak_v
-     - 1.8847
+     - 1.6508
      - V
      -
      -
      - no row here
    * - converter
      - q2_vds_peak_v
-     - 2.0852
+     - 2.6993
      - V
      -
      -
      - no row here
    * - converter
      - q2_vgs_peak_v
-     - 0.026079
+     - 1.7075
      - V
      -
      -
      - no row here
    * - converter
      - q3_vds_peak_v
-     - 0.1393
+     - 1.4807
      - V
      -
      -
      - no row here
    * - converter
      - q3_vgs_peak_v
-     - 1.8571
+     - 1.5419
      - V
      -
      -
      - no row here
    * - converter
      - q4_vds_peak_v
-     - 1.6712
+     - 1.551
      - V
      -
      -
      - no row here
    * - converter
      - q4_vgs_peak_v
-     - 1.5059
+     - 1.3238
      - V
      -
      -
      - no row here
    * - converter
      - switch_vds_peak_v
-     - 2.0852
+     - 2.6993
      - V
      - switch_vds_stress (stretch, bounded by a goal)
      - at most 3
      - met
    * - converter
      - switch_vgs_peak_v
-     - 1.8847
+     - 1.7075
      - V
      - switch_vgs_stress (stretch, bounded by a goal)
      - at most 3
@@ -558,63 +534,63 @@ slow_hot
      - no row here
    * - enable_low
      - q2_fall
-     - 1.9442
+     - 1.9296
      -
      -
      -
      - no row here
    * - enable_low
      - q3_fall
-     - 2.3595
+     - 2.3597
      -
      -
      -
      - no row here
    * - enable_low
      - q4_fall
-     - 0.85882
+     - 0.85548
      -
      -
      -
      - no row here
    * - enable_low
      - q1_vds_v
-     - 1.3844
+     - 1.3787
      - V
      - enable_low_q1
      - at most 3
      - met
    * - enable_low
      - q2_vds_v
-     - 2.2221
+     - 2.2237
      - V
      - enable_low_q2
      - at most 3
      - met
    * - enable_low
      - q3_vds_v
-     - 0.42219
+     - 0.42383
      - V
      - enable_low_q3
      - at most 3
      - met
    * - enable_low
      - q4_vds_v
-     - 0.41572
+     - 0.42142
      - V
      - enable_low_q4
      - at most 3
      - met
    * - enable_low
      - cfp_v
-     - 2.2156
+     - 2.2213
      - V
      -
      -
      - no row here
    * - enable_low
      - cfn_v
-     - 0.41572
+     - 0.42142
      - V
      -
      -
@@ -628,21 +604,21 @@ slow_hot
      - no row here
    * - enable_low
      - q2_vds_peak_v
-     - 2.2662
+     - 2.2673
      - V
      -
      -
      - no row here
    * - enable_low
      - q3_vds_peak_v
-     - 2.3595
+     - 2.3597
      - V
      -
      -
      - no row here
    * - enable_low
      - q4_vds_peak_v
-     - 0.85882
+     - 0.85548
      - V
      -
      -
@@ -822,19 +798,19 @@ fast_hot_low
    * - converter
      - ``signoff sim build/crossings/crossings.toml converter --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --at iload=0.2 --out build/crossings/runs/fast_hot_low/converter``
      - 0
-     - 894
+     - 727
    * - enable_low
      - ``signoff sim build/crossings/crossings.toml enable_low --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --at vin=3.6 --out build/crossings/runs/fast_hot_low/enable_low``
      - 0
-     - 70
+     - 75
    * - error_amp_loop
      - ``signoff sim build/crossings/crossings.toml error_amp_loop --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_hot_low/error_amp_loop``
      - 0
-     - 2
+     - 1
    * - ea_offset
      - ``signoff sim build/crossings/crossings.toml ea_offset --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_hot_low/ea_offset``
      - 0
-     - 2
+     - 1
    * - noise
      - ``signoff sim build/crossings/crossings.toml noise --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_hot_low/noise``
      - 0
@@ -842,11 +818,11 @@ fast_hot_low
    * - balance_offset
      - ``signoff sim build/crossings/crossings.toml balance_offset --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_hot_low/balance_offset``
      - 0
-     - 3
+     - 2
    * - cmfb_loop
      - ``signoff sim build/crossings/crossings.toml cmfb_loop --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_hot_low/cmfb_loop``
      - 0
-     - 2
+     - 1
 
 .. list-table::
    :header-rows: 1
@@ -860,259 +836,259 @@ fast_hot_low
      - Status
    * - converter
      - first_top
-     - 0.4956
+     - 0.49632
      -
      -
      -
      - no row here
    * - converter
      - first_bottom
-     - 0.15774
+     - 0.1585
      -
      -
      -
      - no row here
    * - converter
      - ramp_high
-     - 0.40736
+     - 0.40699
      -
      -
      -
      - no row here
    * - converter
      - vout_mean
-     - 1.1902
+     - 1.1989
      -
      -
      -
      - no row here
    * - converter
      - vout_pp
-     - 0.011576
+     - 0.0070478
      -
      -
      -
      - no row here
    * - converter
      - vcf_mean
-     - 1.4493
+     - 1.4953
      -
      -
      -
      - no row here
    * - converter
      - vcf_early
-     - 1.4477
+     - 1.4959
      -
      -
      -
      - no row here
    * - converter
      - vcf_late
-     - 1.4477
+     - 1.4947
      -
      -
      -
      - no row here
    * - converter
      - pvin
-     - 0.42271
+     - 0.3261
      -
      -
      -
      - no row here
    * - converter
      - pctl
-     - 0.00032016
+     - 0.00032307
      -
      -
      -
      - no row here
    * - converter
      - ictl
-     - -0.00029645
+     - -0.00029915
      -
      -
      -
      - no row here
    * - converter
      - vout_first
-     - 1.185
+     - 1.1952
      -
      -
      -
      - no row here
    * - converter
      - vout_last
-     - 1.1961
+     - 1.2019
      -
      -
      -
      - no row here
    * - converter
      - vcf_first
-     - 1.4555
+     - 1.5099
      -
      -
      -
      - no row here
    * - converter
      - vcf_last
-     - 1.4802
+     - 1.5076
      -
      -
      -
      - no row here
    * - converter
      - vin_mean
-     - 2.9844
+     - 2.988
      -
      -
      -
      - no row here
    * - converter
      - cfp_mean
-     - 2.2488
+     - 2.0973
      -
      -
      -
      - no row here
    * - converter
      - cfn_mean
-     - 0.79913
+     - 0.60201
      -
      -
      -
      - no row here
    * - converter
      - vout_error_mv
-     - -9.832
+     - -1.059
      - mV
      - regulation
      - -24 to 24
      - met
    * - converter
      - ripple_mvpp
-     - 11.576
+     - 7.0478
      - mV
      - ripple
      - at most 10
-     - missed
+     - met
    * - converter
      - ripple_mvpp
-     - 11.576
+     - 7.0478
      - mV
      - ripple_stretch (stretch)
      - at most 5
      - missed
    * - converter
      - vcf_error_mv
-     - -50.664
+     - -4.729
      - mV
      -
      -
      - no row here
    * - converter
      - vcf_drift_mv
-     - -0.05
+     - -1.175
      - mV
      -
      -
      - no row here
    * - converter
      - efficiency_pct
-     - 62.526
+     - 76.868
      - \%
      -
      -
      - no row here
    * - converter
      - stored_w
-     - 0.042341
+     - 0.014471
      - W
      -
      -
      - no row here
    * - converter
      - control_current_ma
-     - 0.31238
+     - 0.31436
      - mA
      -
      -
      - no row here
    * - converter
      - divider_ma
-     - 0.015934
+     - 0.015208
      - mA
      -
      -
      - no row here
    * - converter
      - q1_vds_peak_v
-     - 2.5463
+     - 2.9577
      - V
      -
      -
      - no row here
    * - converter
      - q1_vgs_peak_v
-     - 1.6241
+     - 1.6253
      - V
      -
      -
      - no row here
    * - converter
      - q2_vds_peak_v
-     - 2.6031
+     - 2.5572
      - V
      -
      -
      - no row here
    * - converter
      - q2_vgs_peak_v
-     - 1.6935
+     - 1.7415
      - V
      -
      -
      - no row here
    * - converter
      - q3_vds_peak_v
-     - 1.4997
+     - 1.6697
      - V
      -
      -
      - no row here
    * - converter
      - q3_vgs_peak_v
-     - 1.7765
+     - 1.6535
      - V
      -
      -
      - no row here
    * - converter
      - q4_vds_peak_v
-     - 1.6992
+     - 1.7541
      - V
      -
      -
      - no row here
    * - converter
      - q4_vgs_peak_v
-     - 1.3048
+     - 1.3475
      - V
      -
      -
      - no row here
    * - converter
      - switch_vds_peak_v
-     - 2.6031
+     - 2.9577
      - V
      - switch_vds_stress (stretch, bounded by a goal)
      - at most 3
      - met
    * - converter
      - switch_vgs_peak_v
-     - 1.7765
+     - 1.7415
      - V
      - switch_vgs_stress (stretch, bounded by a goal)
      - at most 3
@@ -1126,63 +1102,63 @@ fast_hot_low
      - no row here
    * - enable_low
      - q2_fall
-     - 1.9822
+     - 1.9708
      -
      -
      -
      - no row here
    * - enable_low
      - q3_fall
-     - 2.3361
+     - 2.336
      -
      -
      -
      - no row here
    * - enable_low
      - q4_fall
-     - 0.93547
+     - 0.93162
      -
      -
      -
      - no row here
    * - enable_low
      - q1_vds_v
-     - 1.4713
+     - 1.4878
      - V
      - enable_low_q1
      - at most 3
      - met
    * - enable_low
      - q2_vds_v
-     - 2.1222
+     - 2.1247
      - V
      - enable_low_q2
      - at most 3
      - met
    * - enable_low
      - q3_vds_v
-     - 0.32234
+     - 0.3249
      - V
      - enable_low_q3
      - at most 3
      - met
    * - enable_low
      - q4_vds_v
-     - 0.32883
+     - 0.31232
      - V
      - enable_low_q4
      - at most 3
      - met
    * - enable_low
      - cfp_v
-     - 2.1287
+     - 2.1121
      - V
      -
      -
      - no row here
    * - enable_low
      - cfn_v
-     - 0.32883
+     - 0.31232
      - V
      -
      -
@@ -1196,21 +1172,21 @@ fast_hot_low
      - no row here
    * - enable_low
      - q2_vds_peak_v
-     - 2.1959
+     - 2.1972
      - V
      -
      -
      - no row here
    * - enable_low
      - q3_vds_peak_v
-     - 2.3361
+     - 2.336
      - V
      -
      -
      - no row here
    * - enable_low
      - q4_vds_peak_v
-     - 0.93547
+     - 0.93162
      - V
      -
      -
@@ -1390,19 +1366,19 @@ slow_fast_passives
    * - converter
      - ``signoff sim build/crossings/crossings.toml converter --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --at iload=0.2 --out build/crossings/runs/slow_fast_passives/converter``
      - 0
-     - 870
+     - 769
    * - enable_low
      - ``signoff sim build/crossings/crossings.toml enable_low --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --at vin=3.6 --out build/crossings/runs/slow_fast_passives/enable_low``
      - 0
-     - 71
+     - 73
    * - error_amp_loop
      - ``signoff sim build/crossings/crossings.toml error_amp_loop --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_fast_passives/error_amp_loop``
      - 0
-     - 2
+     - 1
    * - ea_offset
      - ``signoff sim build/crossings/crossings.toml ea_offset --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_fast_passives/ea_offset``
      - 0
-     - 2
+     - 1
    * - noise
      - ``signoff sim build/crossings/crossings.toml noise --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_fast_passives/noise``
      - 0
@@ -1410,11 +1386,11 @@ slow_fast_passives
    * - balance_offset
      - ``signoff sim build/crossings/crossings.toml balance_offset --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_fast_passives/balance_offset``
      - 0
-     - 3
+     - 2
    * - cmfb_loop
      - ``signoff sim build/crossings/crossings.toml cmfb_loop --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_fast_passives/cmfb_loop``
      - 0
-     - 3
+     - 2
 
 .. list-table::
    :header-rows: 1
@@ -1428,357 +1404,357 @@ slow_fast_passives
      - Status
    * - converter
      - first_top
-     - 0.46963
+     - 0.47017
      -
      -
      -
      - no row here
    * - converter
      - first_bottom
-     - 0.14597
+     - 0.14642
      -
      -
      -
      - no row here
    * - converter
      - ramp_high
-     - 0.39065
+     - 0.38995
      -
      -
      -
      - no row here
    * - converter
      - vout_mean
-     - 1.1932
+     - 1.2059
      -
      -
      -
      - no row here
    * - converter
      - vout_pp
-     - 0.016244
+     - 0.0023402
      -
      -
      -
      - no row here
    * - converter
      - vcf_mean
-     - 1.469
+     - 1.4948
      -
      -
      -
      - no row here
    * - converter
      - vcf_early
-     - 1.4715
+     - 1.4946
      -
      -
      -
      - no row here
    * - converter
      - vcf_late
-     - 1.4679
+     - 1.4949
      -
      -
      -
      - no row here
    * - converter
      - pvin
-     - 0.324
+     - 0.30295
      -
      -
      -
      - no row here
    * - converter
      - pctl
-     - 0.00029656
+     - 0.00029772
      -
      -
      -
      - no row here
    * - converter
      - ictl
-     - -0.0002746
+     - -0.00027567
      -
      -
      -
      - no row here
    * - converter
      - vout_first
-     - 1.2031
+     - 1.2061
      -
      -
      -
      - no row here
    * - converter
      - vout_last
-     - 1.1881
+     - 1.2048
      -
      -
      -
      - no row here
    * - converter
      - vcf_first
-     - 1.4987
+     - 1.5076
      -
      -
      -
      - no row here
    * - converter
      - vcf_last
-     - 1.4904
+     - 1.5069
      -
      -
      -
      - no row here
    * - converter
      - vin_mean
-     - 2.988
+     - 2.9889
      -
      -
      -
      - no row here
    * - converter
      - cfp_mean
-     - 2.2905
+     - 2.101
      -
      -
      -
      - no row here
    * - converter
      - cfn_mean
-     - 0.8216
+     - 0.60629
      -
      -
      -
      - no row here
    * - converter
      - vout_error_mv
-     - -6.774
+     - 5.941
      - mV
      - regulation
      - -24 to 24
      - met
    * - converter
      - ripple_mvpp
-     - 16.244
+     - 2.3402
      - mV
      - ripple
      - at most 10
-     - missed
+     - met
    * - converter
      - ripple_mvpp
-     - 16.244
+     - 2.3402
      - mV
      - ripple_stretch (stretch)
      - at most 5
-     - missed
+     - met
    * - converter
      - vcf_error_mv
-     - -30.966
+     - -5.23
      - mV
      -
      -
      - no row here
    * - converter
      - vcf_drift_mv
-     - -3.57
+     - 0.25
      - mV
      -
      -
      - no row here
    * - converter
      - efficiency_pct
-     - 65.276
+     - 78.553
      - \%
      -
      -
      - no row here
    * - converter
      - stored_w
-     - -0.041298
+     - -0.0037875
      - W
      -
      -
      - no row here
    * - converter
      - control_current_ma
-     - 0.29097
+     - 0.29118
      - mA
      -
      -
      - no row here
    * - converter
      - divider_ma
-     - 0.016377
+     - 0.015507
      - mA
      -
      -
      - no row here
    * - converter
      - q1_vds_peak_v
-     - 2.5388
+     - 2.8202
      - V
      -
      -
      - no row here
    * - converter
      - q1_vgs_peak_v
-     - 1.6337
+     - 1.6353
      - V
      -
      -
      - no row here
    * - converter
      - q2_vds_peak_v
-     - 2.6831
+     - 2.5904
      - V
      -
      -
      - no row here
    * - converter
      - q2_vgs_peak_v
-     - 1.7553
+     - 1.7848
      - V
      -
      -
      - no row here
    * - converter
      - q3_vds_peak_v
-     - 1.5731
+     - 1.601
      - V
      -
      -
      - no row here
    * - converter
      - q3_vgs_peak_v
-     - 1.7278
+     - 1.6199
      - V
      -
      -
      - no row here
    * - converter
      - q4_vds_peak_v
-     - 1.7157
+     - 1.6851
      - V
      -
      -
      - no row here
    * - converter
      - q4_vgs_peak_v
-     - 1.3986
+     - 1.3815
      - V
      -
      -
      - no row here
    * - converter
      - switch_vds_peak_v
-     - 2.6831
+     - 2.8202
      - V
      - switch_vds_stress (stretch, bounded by a goal)
      - at most 3
      - met
    * - converter
      - switch_vgs_peak_v
-     - 1.7553
+     - 1.7848
      - V
      - switch_vgs_stress (stretch, bounded by a goal)
      - at most 3
      - met
    * - enable_low
      - q1_fall
-     - 1.8212
+     - 1.8211
      -
      -
      -
      - no row here
    * - enable_low
      - q2_fall
-     - 1.9462
+     - 1.9435
      -
      -
      -
      - no row here
    * - enable_low
      - q3_fall
-     - 2.4298
+     - 2.43
      -
      -
      -
      - no row here
    * - enable_low
      - q4_fall
-     - 0.84561
+     - 0.84137
      -
      -
      -
      - no row here
    * - enable_low
      - q1_vds_v
-     - 1.3008
+     - 1.305
      - V
      - enable_low_q1
      - at most 3
      - met
    * - enable_low
      - q2_vds_v
-     - 2.3003
+     - 2.2985
      - V
      - enable_low_q2
      - at most 3
      - met
    * - enable_low
      - q3_vds_v
-     - 0.50047
+     - 0.49869
      - V
      - enable_low_q3
      - at most 3
      - met
    * - enable_low
      - q4_vds_v
-     - 0.49926
+     - 0.49506
      - V
      - enable_low_q4
      - at most 3
      - met
    * - enable_low
      - cfp_v
-     - 2.2991
+     - 2.2949
      - V
      -
      -
      - no row here
    * - enable_low
      - cfn_v
-     - 0.49926
+     - 0.49506
      - V
      -
      -
      - no row here
    * - enable_low
      - q1_vds_peak_v
-     - 1.8212
+     - 1.8211
      - V
      -
      -
      - no row here
    * - enable_low
      - q2_vds_peak_v
-     - 2.3321
+     - 2.333
      - V
      -
      -
      - no row here
    * - enable_low
      - q3_vds_peak_v
-     - 2.4298
+     - 2.4301
      - V
      -
      -
      - no row here
    * - enable_low
      - q4_vds_peak_v
-     - 0.84561
+     - 0.84137
      - V
      -
      -
@@ -1958,19 +1934,19 @@ fast_slow_passives
    * - converter
      - ``signoff sim build/crossings/crossings.toml converter --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --at iload=0.2 --out build/crossings/runs/fast_slow_passives/converter``
      - 0
-     - 836
+     - 876
    * - enable_low
      - ``signoff sim build/crossings/crossings.toml enable_low --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --at vin=3.6 --out build/crossings/runs/fast_slow_passives/enable_low``
      - 0
-     - 81
+     - 78
    * - error_amp_loop
      - ``signoff sim build/crossings/crossings.toml error_amp_loop --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_slow_passives/error_amp_loop``
      - 0
-     - 2
+     - 1
    * - ea_offset
      - ``signoff sim build/crossings/crossings.toml ea_offset --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_slow_passives/ea_offset``
      - 0
-     - 2
+     - 1
    * - noise
      - ``signoff sim build/crossings/crossings.toml noise --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_slow_passives/noise``
      - 0
@@ -1982,7 +1958,7 @@ fast_slow_passives
    * - cmfb_loop
      - ``signoff sim build/crossings/crossings.toml cmfb_loop --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_slow_passives/cmfb_loop``
      - 0
-     - 3
+     - 1
 
 .. list-table::
    :header-rows: 1
@@ -1996,259 +1972,259 @@ fast_slow_passives
      - Status
    * - converter
      - first_top
-     - 0.50344
+     - 0.504
      -
      -
      -
      - no row here
    * - converter
      - first_bottom
-     - 0.22151
+     - 0.22215
      -
      -
      -
      - no row here
    * - converter
      - ramp_high
-     - 0.50617
+     - 0.50078
      -
      -
      -
      - no row here
    * - converter
      - vout_mean
-     - 1.1934
+     - 1.1881
      -
      -
      -
      - no row here
    * - converter
      - vout_pp
-     - 0.0062893
+     - 0.0094587
      -
      -
      -
      - no row here
    * - converter
      - vcf_mean
-     - 1.8072
+     - 1.8074
      -
      -
      -
      - no row here
    * - converter
      - vcf_early
-     - 1.8072
+     - 1.8074
      -
      -
      -
      - no row here
    * - converter
      - vcf_late
-     - 1.8072
+     - 1.8074
      -
      -
      -
      - no row here
    * - converter
      - pvin
-     - 0.31185
+     - 0.32202
      -
      -
      -
      - no row here
    * - converter
      - pctl
-     - 0.00040127
+     - 0.00041776
      -
      -
      -
      - no row here
    * - converter
      - ictl
-     - -0.000304
+     - -0.00031649
      -
      -
      -
      - no row here
    * - converter
      - vout_first
-     - 1.1904
+     - 1.1835
      -
      -
      -
      - no row here
    * - converter
      - vout_last
-     - 1.1961
+     - 1.1924
      -
      -
      -
      - no row here
    * - converter
      - vcf_first
-     - 1.8181
+     - 1.819
      -
      -
      -
      - no row here
    * - converter
      - vcf_last
-     - 1.8177
+     - 1.8185
      -
      -
      -
      - no row here
    * - converter
      - vin_mean
-     - 3.5905
+     - 3.5901
      -
      -
      -
      - no row here
    * - converter
      - cfp_mean
-     - 2.406
+     - 2.4031
      -
      -
      -
      - no row here
    * - converter
      - cfn_mean
-     - 0.59879
+     - 0.59571
      -
      -
      -
      - no row here
    * - converter
      - vout_error_mv
-     - -6.631
+     - -11.928
      - mV
      - regulation
      - -24 to 24
      - met
    * - converter
      - ripple_mvpp
-     - 6.2893
+     - 9.4587
      - mV
      - ripple
      - at most 10
      - met
    * - converter
      - ripple_mvpp
-     - 6.2893
+     - 9.4587
      - mV
      - ripple_stretch (stretch)
      - at most 5
      - missed
    * - converter
      - vcf_error_mv
-     - 7.203
+     - 7.388
      - mV
      -
      -
      - no row here
    * - converter
      - vcf_drift_mv
-     - -0.026
+     - -0.059
      - mV
      -
      -
      - no row here
    * - converter
      - efficiency_pct
-     - 79.833
+     - 78.766
      - \%
      -
      -
      - no row here
    * - converter
      - stored_w
-     - 0.013284
+     - 0.020769
      - W
      -
      -
      - no row here
    * - converter
      - control_current_ma
-     - 0.31854
+     - 0.33102
      - mA
      -
      -
      - no row here
    * - converter
      - divider_ma
-     - 0.014539
+     - 0.014528
      - mA
      -
      -
      - no row here
    * - converter
      - q1_vds_peak_v
-     - 2.6842
+     - 2.7064
      - V
      -
      -
      - no row here
    * - converter
      - q1_vgs_peak_v
-     - 1.9192
+     - 1.9225
      - V
      -
      -
      - no row here
    * - converter
      - q2_vds_peak_v
-     - 2.7334
+     - 2.7443
      - V
      -
      -
      - no row here
    * - converter
      - q2_vgs_peak_v
-     - 1.9962
+     - 1.9964
      - V
      -
      -
      - no row here
    * - converter
      - q3_vds_peak_v
-     - 2.0136
+     - 2.0113
      - V
      -
      -
      - no row here
    * - converter
      - q3_vgs_peak_v
-     - 2.3428
+     - 2.3489
      - V
      -
      -
      - no row here
    * - converter
      - q4_vds_peak_v
-     - 2.2119
+     - 2.2096
      - V
      -
      -
      - no row here
    * - converter
      - q4_vgs_peak_v
-     - 1.7057
+     - 1.7025
      - V
      -
      -
      - no row here
    * - converter
      - switch_vds_peak_v
-     - 2.7334
+     - 2.7443
      - V
      - switch_vds_stress (stretch, bounded by a goal)
      - at most 3
      - met
    * - converter
      - switch_vgs_peak_v
-     - 2.3428
+     - 2.3489
      - V
      - switch_vgs_stress (stretch, bounded by a goal)
      - at most 3
@@ -2262,7 +2238,7 @@ fast_slow_passives
      - no row here
    * - enable_low
      - q2_fall
-     - 2.1071
+     - 2.0952
      -
      -
      -
@@ -2276,49 +2252,49 @@ fast_slow_passives
      - no row here
    * - enable_low
      - q4_fall
-     - 0.92742
+     - 0.92245
      -
      -
      -
      - no row here
    * - enable_low
      - q1_vds_v
-     - 1.485
+     - 1.4692
      - V
      - enable_low_q1
      - at most 3
      - met
    * - enable_low
      - q2_vds_v
-     - 2.1317
+     - 2.1396
      - V
      - enable_low_q2
      - at most 3
      - met
    * - enable_low
      - q3_vds_v
-     - 0.33184
+     - 0.33983
      - V
      - enable_low_q3
      - at most 3
      - met
    * - enable_low
      - q4_vds_v
-     - 0.31508
+     - 0.33089
      - V
      - enable_low_q4
      - at most 3
      - met
    * - enable_low
      - cfp_v
-     - 2.1149
+     - 2.1307
      - V
      -
      -
      - no row here
    * - enable_low
      - cfn_v
-     - 0.31508
+     - 0.33089
      - V
      -
      -
@@ -2332,7 +2308,7 @@ fast_slow_passives
      - no row here
    * - enable_low
      - q2_vds_peak_v
-     - 2.1976
+     - 2.1989
      - V
      -
      -
@@ -2346,7 +2322,7 @@ fast_slow_passives
      - no row here
    * - enable_low
      - q4_vds_peak_v
-     - 0.92742
+     - 0.92245
      - V
      -
      -

@@ -83,7 +83,9 @@ The balance figures with the core's schematic next to its extracted layout, from
 
 The DDA gain at fast stays below the plan's 20 to 40. The CF error and the balance recovery at fast are met with it.
 
-Open, and listed in `signoff/pending`: the behavioural model, the code selection logic with its flow, CF precharge, the remaining planted faults and the datasheet, the converter at three crossings of the specification's ranges (`doc/crossings.rst`), the EN-low reservoir path, a mismatch row over the two ramps, and the cost of the sign-off below.
+`make crossings` ran each block's shortest bench on the schematic of commit a35832e at four crossings of the specification's ranges (slow and hot, fast and hot at low supply, and each device corner with the other's passives), outside CI. Every run completed and met every row. The worst figures were 9.46 mV pp of ripple and -11.9 mV of output error (ff devices with wcs passives) and 2.96 V of peak Vds (ff, 1.08 V, 85 C, VIN 3.0 V). The record is `doc/crossings.rst`.
+
+Open, and listed in `signoff/pending`: the behavioural model, the code selection logic with its flow, CF precharge, the remaining planted faults and the datasheet, a project row for the crossing case that the duty limit and the shifter refresh mended, the EN-low reservoir path, a mismatch row over the two ramps, and the cost of the sign-off below.
 
 ### Cost of the sign-off
 
