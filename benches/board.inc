@@ -1,7 +1,7 @@
 * Board and package around the hamfly pins
 * Node names: supply, vin_b, vout, cfp_b, cfn_b, sw_b, vctl_b (board); vin, pgnd, cfp, cfn, sw, fb, vctl, agnd (pads)
 * The transient starts from an operating point that holds COUT at vout0 and CF at vcf0 (CFP = vcf0, CFN = 0).
-* The switches are held off in that operating point, so istart alone sets the inductor current to il0;
+* The switches are held off in that operating point, so istart alone sets the inductor current to il_start (settled.inc);
 * it is ramped out over the first 2 ns while the drivers turn Q3 and Q4 on, so that the package
 * inductances see a physical di/dt (a 10 ps release put PGND 4 V below ground for a few ps).
 
@@ -34,8 +34,9 @@ lpkg_sw sw sw_pkg 0.5n
 rpkg_sw sw_pkg sw_b 15m
 
 * inductor, 2.2 uH, 50 mOhm DCR, Q = 30 at 4 MHz
-lout sw_b lout_dcr 2.2u
-rdcr lout_dcr vout 50m
+.param l_bench=2.2u rdcr_bench=50m
+lout sw_b lout_dcr {l_bench}
+rdcr lout_dcr vout {rdcr_bench}
 rcore sw_b vout 1.66k
 
 * output capacitor, 10 uF, 5 mOhm, 0.4 nH
@@ -58,6 +59,6 @@ rpkg_vctl vctl_pkg vctl 50m
 lpkg_agnd 0 agnd_pkg 1n
 rpkg_agnd agnd_pkg agnd 50m
 
-istart 0 sw_b pwl(0 {il0} 2n 0)
+istart 0 sw_b pwl(0 {il_start} 2n 0)
 
 .ic v(vout)={vout0} v(cfp)={vcf0} v(cfn)=0

@@ -1,7 +1,10 @@
 * hamfly converter in steady state at one load
 .param iload=0.1 code=0
 .param vout0=1.2 vcf0={vin*(57+code)/114} il0={iload}
-.param tstop=15u
+* 2 us to settle, then a 5 us window of ten periods. From the start that benches/start.inc measures, the
+* window's means moved by at most 0.9 mV (output) and 2.0 mV (CF) when it began 1 to 6 us in, in 12 us
+* trial copies of this deck at slow and fast, 200 mA, and tt, 30 mA (see the design notes).
+.param tstop=7u
 .csparam tstop={tstop}
 .csparam vin_param={vin}
 .csparam iload_param={iload}

@@ -5,8 +5,8 @@
 .csparam tidle={tidle}
 
 .include top.inc
-* after top.inc, whose default it replaces
-.param enable=0
+* after top.inc, whose defaults they replace; the inductor starts empty
+.param enable=0 il_ripple_on=0
 iload_src vout 0 dc 0
 
 * With EN low nothing in the stage switches, and only slow decays are left. VOUT falls through the

@@ -23,7 +23,8 @@ rbias ibias 0 10meg
 cbias ibias 0 1p
 
 * clock, first rising edge at 5 ns
-vclk clk_s 0 pulse(0 {vdd} 5n 2n 2n 248n 500n)
+.param clk_period=500n
+vclk clk_s 0 pulse(0 {vdd} 5n 2n 2n {clk_period/2-2n} {clk_period})
 rclk clk_s clk 50
 
 * code and enable

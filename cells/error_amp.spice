@@ -17,24 +17,23 @@ xrbot5 div6 div7 AGND rppd w=0.5e-6 l=98e-6
 xrbot6 div7 AGND AGND rppd w=0.5e-6 l=98e-6
 
 * Type III network
-* The zeros sit at 40 and 50 kHz rather than 30 kHz to hold the network under 100 pF of cap_cmim.
-* The crossover of 80 to 95 kHz assumes about 1 Ohm of switch resistance in series with the inductor.
+* The converter's effective series loss is about 1.74 Ohm (switches, dead times, DCR; fitted to VC at
+* tt), which damps the output filter's 34 kHz pair well below the Q that the Type III recipe assumes,
+* so the load step recovers at the rate of the integrator, 1/(R1 C1). With C1 76 pF that tail took
+* 12 us to settle at tt; 42 pF puts the first zero at 72 kHz and the averaged loop (switch loss 1.0 to
+* 2.5 Ohm, 200 ns of modulator delay) at 56 to 102 kHz with 59 to 73 degrees of margin.
 * R3 3.8k and C3 21 pF across the top leg set the 50 kHz zero and the 2 MHz pole
 xr3 FB net3 AGND rppd w=0.5e-6 l=7.3e-6
 xc3a net3 SUM cap_cmim w=68e-6 l=68e-6
 xc3b net3 SUM cap_cmim w=68e-6 l=68e-6
 xc3c net3 SUM cap_cmim w=68e-6 l=68e-6
-* R2 52k with C1 76 pF set the 40 kHz zero, and C2 1.5 pF the second 2 MHz pole
+* R2 52k with C1 42 pF (five 8.4 pF units) set the 72 kHz zero, and C2 1.5 pF the second 2 MHz pole
 xr2 VC net1 AGND rppd w=0.5e-6 l=102e-6
 xc1a net1 SUM cap_cmim w=75e-6 l=75e-6
 xc1b net1 SUM cap_cmim w=75e-6 l=75e-6
 xc1c net1 SUM cap_cmim w=75e-6 l=75e-6
 xc1d net1 SUM cap_cmim w=75e-6 l=75e-6
 xc1e net1 SUM cap_cmim w=75e-6 l=75e-6
-xc1f net1 SUM cap_cmim w=75e-6 l=75e-6
-xc1g net1 SUM cap_cmim w=75e-6 l=75e-6
-xc1h net1 SUM cap_cmim w=75e-6 l=75e-6
-xc1i net1 SUM cap_cmim w=75e-6 l=75e-6
 xc2 VC SUM cap_cmim w=31.5e-6 l=31.5e-6
 
 * NMOS bias, one unit into a diode (gm/ID 18 at L 2u, 0.56 uA/um, sg13_lv_nmos table)

@@ -36,6 +36,9 @@ Error amplifier, ramps and comparators
 Type III recipe
    With the 150 kOhm top resistor fixed, zeros near 30 kHz and poles near 600 kHz gave only 40 degrees of voltage-loop margin and needed 227 pF. The zeros were moved to 40 and 50 kHz and the poles to 2 MHz, which needs 99 pF.
 
+Slow tail after a load step
+   The whole run of commit a35832e settled the load step in 12.0 us at tt, and the output recovered with a tail of about 7 us. scripts/voltage_loop.py, an averaged small-signal model of the loop, matched that run's 29 mV and 12 us only with the converter's effective series loss of 1.74 Ohm (the fit in scripts/settled.py) in series with the inductor, where the Type III recipe had assumed about 1 Ohm. That loss damps the output filter's pair, so the recovery follows the integrator, 1/(R1 C1), and not the zeros' phase boost. C1 went from 76 to 42 pF. In the model the loop then crosses at 56 to 102 kHz with 59 to 73 degrees of margin for a loss of 1.0 to 2.5 Ohm and 200 ns of modulator delay. In signoff sim runs of the load-step deck, the settling time went to 7.5 (tt), 6.3 (slow) and 7.3 us (fast), and the undershoot to 23.6, 15.7 and 25.1 mV. The amplifier's own loop kept 90.9 to 118.2 degrees, and the output noise rose from 23.8 to 25.7 uV to 24.0 to 28.6 uV.
+
 Error amplifier bandwidth
    With a 20 uA tail and a 2 pF Miller cap the GBW was 10.8 MHz. A 30 uA tail, a 45 uA second stage and a 1.27 pF Miller cap give 17.4 MHz.
 
@@ -143,6 +146,19 @@ Ripple at the slow corner
 
 Start of the transient
    The bench released the current source that holds the inductor current in the operating point within 10 ps. In the same trial copy, that 20 A/ns step across the 0.25 nH package put on-chip PGND 4 V below ground and VIN 5.7 V above it for a few picoseconds. The source now ramps out over 2 ns while the drivers turn Q3 and Q4 on.
+
+Converter runs that had not settled
+   The whole run of commit a35832e gave +15.5 mV of output error at slow and 200 mA, and +11.2 mV at 30 mA. Copies of that run's decks, run for 25 us with VC, VTH1, VTH2, CF and the Type III node saved (outside the benches), showed the output still coming down from a 21 mV rise through the 10 to 15 us window, to +2.1 mV at 24.5 us; at fast and 200 mA and at tt and 30 mA it dipped 13 and 8 mV instead. A 1.1 us copy with the modulator nodes saved showed why: the first period after t = 0 lost most of a pulse, and the Type III integrator then took some 20 us to undo the inductor current that it cost.
+
+   - RAMP1 started at its top, and the first clock edge charged it about 60 mV further, so the first D1 pulse came 100 ns late (fast, 200 mA).
+   - At slow and 200 mA the duty is just above 0.5, so a D2 pulse is already running at the clock edge. The start held Q2 off and Q3 on, and D2, high from t = 0, gave its shifters no edge: Q2 stayed off for the whole first D2 pulse and the inductor current fell from 214 to 40 mA.
+   - The inductor current started at its mean, 20 mA below the top of its ripple where t = 0 sits.
+   - VC started from the series-loss fit of the tt runs. VTH1 and VTH2 settle about +30 mV (slow), -3 mV (tt) and -17 mV (fast) from VC in their common mode, which that fit does not see; at slow VC started 28 mV high.
+
+   The fix is in scripts/settled.py and benches/start.inc. RAMP1 starts at the bottom of its fall, and both ramps start where a two-period first run finds them at the same phase. The Q2 and Q3 latches start in the state that D2 will have at t = 0, judged from VTH2 against RAMP2 in that first run. The inductor current starts at the top of its ripple. VC takes one step from the VC and switch-node mean of the first run's second period, counting the switches' share of the series loss on the inductor current's error there. In 12 us copies of the converter deck with the new start (outside the benches), VC's start was 0.3 mV (fast, 200 mA), 0.6 mV (tt, 30 mA) and 4.1 mV (slow, 200 mA) from its settled value. Over 5 us windows that began 1 to 6 us into those runs, the mean output moved by at most 0.9 mV and the mean CF by at most 2.0 mV. The converter deck now settles for 2 us before its window, where it took 10 us. The first run costs 1 us of each transient.
+
+Q2 above 3.0 V where the phases' edges meet (not fixed)
+   Once the converter runs settled, the slow corner at 200 mA sat at a duty of 0.5, and a signoff sim run of the converter deck there gave 3.21 V of Vds on Q2 at 3.77 us, against the 3.0 V rating. A 0.4 us copy of that deck with the power-stage nodes saved (outside the benches) showed a D1 rising edge within 0.3 ns of a D2 falling edge. Q2 turned off and Q3 waited out its dead time, but Q4 turned off at the same moment, CFN fell 0.9 V below PGND, and the Q3 shifter, whose set leg pulls toward PGND, could not flip until Q1 had lifted the flying domain, about 14 ns after the edges. The inductor current ran through Q3's body diode meanwhile, and SW stayed 1.2 V below CFN while CFP rose, which put 3.21 V across Q2. The rest of that window stayed under 2.62 V. The runs of commit a35832e never reached this duty at slow, because their VC had not settled. The fix needs the two commutations ordered, so that a D1 edge waits while a D2 commutation is under way; it is not built yet, and the goal on switch_vds_stress is listed in signoff/pending.
 
 Bench figures hidden by node names
    The first sign-off run printed the converter figures as long tables instead of single values, because the control script's parameter ``vin`` was hidden by the saved node vector of the same name. The control script now names its parameters ``vin_param`` and ``iload_param``.
