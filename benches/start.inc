@@ -3,7 +3,7 @@
 *
 * A run of two clock periods from the state of settled.inc measures this corner's ramps and the
 * converter's duty, and the bench's own run then starts from what it found:
-* - RAMP1 and RAMP2 where the edge at 1005 ns finds them, the same phase as t = 0;
+* - RAMP1 and RAMP2 as they are 5 ns before the edge at 1005 ns, the same phase as t = 0;
 * - D2 running at t = 0 or not, from VTH2 against that RAMP2;
 * - VC one step closer to where the mean of the switch node equals what the output needs. That mean is
 *   VIN D less the series loss, in both regions of D, and D moves by 1/span with VC. The second period
@@ -15,7 +15,6 @@
 .csparam vout0_start={vout0}
 .csparam il0_start={il0}
 .csparam vin_start={vin}
-.csparam vdd_start={vdd}
 .csparam rdcr_start={rdcr_bench}
 .csparam loss_start={series_loss}
 

@@ -20,8 +20,9 @@ xrbot6 div7 AGND AGND rppd w=0.5e-6 l=98e-6
 * The converter's effective series loss is about 1.74 Ohm (switches, dead times, DCR; fitted to VC at
 * tt), which damps the output filter's 34 kHz pair well below the Q that the Type III recipe assumes,
 * so the load step recovers at the rate of the integrator, 1/(R1 C1). With C1 76 pF that tail took
-* 12 us to settle at tt; 42 pF puts the first zero at 72 kHz and the averaged loop (switch loss 1.0 to
-* 2.5 Ohm, 200 ns of modulator delay) at 56 to 102 kHz with 59 to 73 degrees of margin.
+* 12 us to settle at tt; 42 pF puts the first zero at 72 kHz, and the averaged loop of
+* scripts/voltage_loop.py (series loss 1.0 to 2.5 Ohm, 200 ns of modulator delay) crosses at 56 to
+* 102 kHz with 59 to 73 degrees of margin.
 * R3 3.8k and C3 21 pF across the top leg set the 50 kHz zero and the 2 MHz pole
 xr3 FB net3 AGND rppd w=0.5e-6 l=7.3e-6
 xc3a net3 SUM cap_cmim w=68e-6 l=68e-6

@@ -109,6 +109,8 @@ Cost of the sign-off
 
    A start from the ideal duty alone cost run time. At 200 mA and tt VC started 30 mV low, the output fell 34 mV, and it was still 12 mV low after 15 us, because the Type III network's zeros near 40 kHz leave a tail of about 7.5 us. The efficiency over a 5 us window also counts the energy left in COUT and CF between its ends, since 1 mV of output drift over the window alone is 2 % of the output power at 100 mA.
 
+   The whole run of commit 71a1e4e took 213.0 CPU-minutes and 33 minutes. Against a35832e (270.0), the converter runs went from 15.6 to 8 us (a two-period first run, 2 us of settling and the 5 us window), the load steps from 25.6 to 21 us, and the balance steps from 12.6 to 16 us, because their final value at fast needed the longer run. One converter run was added for the slow and hot crossing.
+
 Timestep too small at switching edges
    The converter, load-step and balance-step transients stopped with "timestep too small" a few microseconds into most runs. In the runs that saved every node, the last accepted points all sat at the start of a PWM comparator edge: the comparator's second stage was halfway through its swing and its first inverter had just begun to move, while the step was still at the 1 ns maximum. The next 1 ns attempt did not converge, and neither did the 13 attempts that followed, each an eighth of the one before, down to 1.25e-21 s; ``rusage`` counted 1414 iterations at that last time point, which is the full 100 iterations of every attempt. At the same moment the kit's resistor model printed "voltage is greater than specified by vmax" for rppd instances all over the chip (balance core, ramps, error amplifier), so that first failed iterate had put node voltages far outside their range. In the ngspice source read for this (the transient loop and the OSDI load routine), a retry after a failed attempt starts from the last iterate, and the OSDI models, which the kit uses for PSP and rppd, are evaluated at it rather than at a prediction from the accepted history as the built-in models are. So no retry could recover. The node that ngspice names at the end (the CIN node or the PGND package node) is only where the last test failed.
 

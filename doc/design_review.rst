@@ -38,8 +38,8 @@ First review
    * - 5
      - At 3.0 V and 200 mA the duty reaches 0.5, so one level shifter switches while the other domain slews.
      - minor
-     - The level shifters are built to switch during a concurrent slew.
-     - ``converter`` and ``load_step`` at the slow corner.
+     - The level shifters are built to switch during a concurrent slew. Once the runs settled (commit 71a1e4e), the slow corner at 200 mA sat at D = 0.5, and where a D1 rising edge met a D2 falling edge the Q3 shifter could not be set while CFN was below PGND: Q2 reached 3.21 V of Vds once in the window. Not fixed yet; the two commutations need an order (design notes).
+     - ``converter`` and ``load_step`` at the slow corner; the goal on ``switch_vds_stress`` is listed in ``signoff/pending``.
    * - 6
      - Transients started with empty bootstrap reservoirs drive Q1 to Vgs = -3.6 V at the first edge, and Q4 never turns on.
      - minor
@@ -48,8 +48,8 @@ First review
    * - 7
      - The balance time constant at 30 mA is 10 to 15 us, so a 30 us run hides part of the CF error.
      - minor
-     - At 30 mA the converter bench first settles CF with CF at an eighth of its value, where five time constants of the balance loop take at most 12 us, and then runs the measured transient from that state with the real CF. It prints the VCF drift across its 5 us window.
-     - ``converter`` at 30 mA prints ``vcf_presettled`` and ``vcf_drift_mv``.
+     - A presettle with CF at an eighth of its value was used first and later dropped. CF now starts at its set point, the 30 mA run prints the drift across its 5 us window, and in the run of commit 71a1e4e that drift was +0.74 (tt), -0.10 (slow) and 0.00 mV (fast).
+     - ``converter`` at 30 mA prints ``vcf_drift_mv``.
    * - 8
      - Package and ESR steps make the on-chip CF ripple about 45 mV peak to peak, so about 19 mV reaches VTH1 - VTH2 at a DDA gain of 30.
      - minor
@@ -106,7 +106,7 @@ The first circuit was reviewed by rerunning the whole sign-off on a clean clone 
    * - 13
      - A converter transient cost about 48 CPU-seconds per simulated microsecond, and the whole sign-off 706 CPU-minutes, against a CI of 120 minutes that may run on two cores.
      - serious
-     - Duplicate runs removed by the lock. KLU for the transients, merged unit devices, VC started from the measured ramp range, CF presettled at 30 mA, 5 us windows, the code step in a DC bench. After the duty limit and the shifter refresh, with the extracted core, the whole sign-off of commit a35832e took 270.0 CPU-minutes and 44 minutes on 8 cores, so neither goal is met yet (README, cost of the sign-off).
+     - Duplicate runs removed by the lock. KLU for the transients, merged unit devices, VC started from the measured ramp range, CF presettled at 30 mA, 5 us windows, the code step in a DC bench. After the duty limit and the shifter refresh, with the extracted core, the whole sign-off of commit a35832e took 270.0 CPU-minutes and 44 minutes on 8 cores. Converter runs started from a measured state with 2 us of settling, a faster Type III tail and shorter load steps brought commit 71a1e4e to 213.0 CPU-minutes and 33 minutes: the wall time is met, the CPU time is not (README, cost of the sign-off).
      - ``.ci/run`` prints the ngspice CPU minutes summed from every run log, and the wall time.
    * - 14
      - Transients stopped with "timestep too small" (tt 30 mA converter at 43.5 us, slow load step at 14.3 us).
@@ -116,7 +116,7 @@ The first circuit was reviewed by rerunning the whole sign-off on a clean clone 
    * - 15
      - Slow corner, 3.0 V, 200 mA: D near 0.48, phases stop alternating, ripple 35.1 mV pp.
      - serious
-     - Fixed by the leading-edge modulator, the duty limit and the refresh of the flying-domain shifters while CF slews (design notes). The whole run of commit a35832e gave 8.79 mV pp at slow, with the output still settling by about 8 mV across the window.
+     - Fixed by the leading-edge modulator, the duty limit and the refresh of the flying-domain shifters while CF slews (design notes). The whole run of commit a35832e gave 8.79 mV pp at slow, with the output still settling by about 8 mV across the window. With the measured start, commit 71a1e4e gave 1.74 mV pp there.
      - ``ripple`` at every corner.
    * - 16
      - Systematic CF error at 30 mA of -38 to -44 mV at slow and fast, against a 25 mV budget.
@@ -217,7 +217,7 @@ The blanking pulse and the refresh window of the flying-domain shifters were rea
    * - 29
      - The blanking ends every pulse 3.9 (fast) to 7.9 ns (slow) earlier than the ramp reset did, 0.8 to 1.6 % of duty, so the VC start was 3 to 5 mV off.
      - minor
-     - Not changed. An earlier pulse end needs a higher VC, not a lower one. A trial with the duty term at zero started the tt 30 mA run 5.9 mV low, against 3.3 mV in the trial before it, which kept the fitted 1.0 % and opened the window at the D1 edge, so the term stays at 1.0 % until it is fitted again on the new modulator.
+     - Not changed. An earlier pulse end needs a higher VC, not a lower one. A trial with the duty term at zero started the tt 30 mA run 5.9 mV low, against 3.3 mV in the trial before it, which kept the fitted 1.0 % and opened the window at the D1 edge, so the term stays at 1.0 % until it is fitted again on the new modulator. Since commit 71a1e4e that estimate only starts a two-period first run, and VC starts from what that run measures; the start was 0.3 to 4.1 mV from the settled VC in the runs that the design notes give.
      - ``regulation`` at every corner.
    * - 30
      - The blanking lasts 51 to 55 ns, not the 40 ns first written, and BLANK2 is 2.1 to 2.7 ns longer than BLANK1, which gives 0.5 % of duty difference when both phases saturate.

@@ -19,8 +19,8 @@ VC0 = "(0.15+0.3*duty_start)"
 # t = 0 is just after the end of a D1 pulse, so the inductor current is at the top of its ripple. While
 # either pulse is high the switch node sits at VIN/2 (D below 0.5), so IL rises by (VIN/2 - VOUT) D T / L
 # in each pulse and the top lies half of that above the mean. Starting at the mean instead left IL 20 mA
-# low, which rang the output filter by about 10 mV with a tail of 10 us. Benches whose inductor starts
-# empty set il_ripple_on to 0.
+# low, about 10 mV of output swing through the output filter's 0.47 Ohm characteristic impedance.
+# Benches whose inductor starts empty set il_ripple_on to 0.
 IL_START = "(il0+il_ripple_on*(vin/2-vout0)*(vout0/vin)*clk_period/(2*l_bench))"
 TAP_A = "((vcf0+vout0/2)/13)"
 TAP_B = "(vout0/26)"
