@@ -95,7 +95,7 @@ Open, and listed in `signoff/pending`: the behavioural model, the code selection
 
 ### Cost of the sign-off
 
-That run took 213.0 CPU-minutes of ngspice over 298 runs, and `make test` took 33 minutes 0 seconds on 8 cores. The wall time is inside the 40 minute goal; the CPU time is over the 200 CPU-minute goal, and is listed in `signoff/pending`. The ten converter runs cost 7.2 to 10.7 minutes each (93.1 in all), the three load steps 19.2 to 21.2 (61.1), the three balance steps 15.8 to 17.2 (49.1), and everything else 9.7. Each transient simulates a two-period first run (1 us) and then 7 us (converter), 20 us (load step) or 15 us (balance step); the first run costs 60 to 98 CPU-seconds and each later microsecond about 60 to 65, because a period holds at least 2083 points at the 0.24 ns maximum step and about 1200 more in its edge events. The whole runs so far took 706 CPU-minutes (first circuit), 221, 270 (after the duty limit and the shifter refresh) and now 213. `.ci/run` prints both figures at its end, the CPU time summed from the `rusage` lines of every run log by `scripts/ngspice_cost.py`.
+That run took 213.0 CPU-minutes of ngspice over 298 runs, and `make test` took 33 minutes 0 seconds on 8 cores. The wall time is inside the 40 minute goal; the CPU time is over the 200 CPU-minute goal, and is listed in `signoff/pending`. The ten converter runs cost 7.2 to 10.7 minutes each (93.1 in all), the three load steps 19.2 to 21.2 (61.1), the three balance steps 15.8 to 17.2 (49.1), and everything else 9.7. Each transient simulates a two-period first run (1 us) and then 7 us (converter), 20 us (load step) or 15 us (balance step); the first run costs 60 to 98 CPU-seconds and each later microsecond about 60 to 65, because a period holds at least 2083 points at the 0.24 ns maximum step and about 1200 more in its edge events. The whole runs so far took 706 CPU-minutes (first circuit), 221, 270 (after the duty limit and the shifter refresh) and now 213. A second whole `.ci/run` on a clean clone of commit 300b124, which changed only comments, documents and an unused control parameter, gave the same figures in every row, 202.0 CPU-minutes and 31 minutes 10 seconds, so the CPU time of one commit varies by about 5 % from run to run. `.ci/run` prints both figures at its end, the CPU time summed from the `rusage` lines of every run log by `scripts/ngspice_cost.py`.
 
 ## Pins
 
