@@ -37,14 +37,16 @@ def loop(r1, r3, c3, r2, c1, c2, l, c, esr, rs, ro, gm, delay):
     cs = c1 * c2 / (c1 + c2)
     zf = ([r2 * c1, 1.0], polymul([c1 + c2, 0.0], [r2 * cs, 1.0]))
     yi = ([(r1 + r3) * c3, 1.0], [r1 * r3 * c3, r1])
-    plant = (gm * np.array([ro * esr * c, ro]),
-             np.polyadd([ro * esr * c, ro], polymul([l, rs], [c * (ro + esr), 1.0])))
+    zload = ([ro * esr * c, ro], [c * (ro + esr), 1.0])
+    series = [l, rs]
+    # Zload + s L + Rs over Zload's denominator: the plant's denominator and Zo's denominator alike
+    filter_den = np.polyadd(zload[0], polymul(series, zload[1]))
+    plant = (gm * np.array(zload[0]), filter_den)
     pade = ([-delay / 2, 1.0], [delay / 2, 1.0])
     t_num = polymul(zf[0], yi[0], plant[0], pade[0])
     t_den = polymul(zf[1], yi[1], plant[1], pade[1])
-    zo_num = polymul([l, rs], [ro * esr * c, ro])
-    zo_den = np.polyadd(polymul([l, rs], [c * (ro + esr), 1.0]), [ro * esr * c, ro])
-    return (t_num, t_den), (polymul(zo_num, t_den), polymul(zo_den, np.polyadd(t_den, t_num)))
+    zo_num = polymul(series, zload[0])
+    return (t_num, t_den), (polymul(zo_num, t_den), polymul(filter_den, np.polyadd(t_den, t_num)))
 
 
 def margin(t):
