@@ -24,6 +24,7 @@ xunit unit_top 0 0 rppd w=2.83e-6 l=436e-6
 .control
 save v(vout) v(cfp_b) v(cfn_b) v(vin_b) i(vsupply) v(vctl_b) i(vctl_supply) i(vunit)
 save v(vin) v(pgnd) v(cfp) v(cfn) v(sw) v(xdut.xstage.g1) v(xdut.xstage.g2) v(xdut.xstage.g3) v(xdut.xstage.g4)
+save v(clk) v(vctl) v(xdut.xstage.d1e) v(xdut.xstage.d2e)
 tran 1n $&tstop 0 $&tmax
 let t_end = tstop
 let t_start = tstop - 5u
@@ -77,6 +78,9 @@ let q3_vgs = v(xdut.xstage.g3) - v(cfn)
 let q4_vds = v(cfn) - v(pgnd)
 let q4_vgs = v(xdut.xstage.g4) - v(pgnd)
 wrdata stress.txt q1_vds q1_vgs q2_vds q2_vgs q3_vds q3_vgs q4_vds q4_vgs
+
+* each phase's switch command against the clock, for its on-time spread and its pulse count per period
+wrdata phases.txt v(xdut.xstage.d1e) v(xdut.xstage.d2e) v(clk) v(vctl)
 
 print vout_error_mv ripple_mvpp vcf_error_mv vcf_drift_mv efficiency_pct stored_w control_current_ma divider_ma
 rusage time

@@ -13,9 +13,11 @@ vload_meter vout vload 0
 iload_src vload 0 pwl(0 0.03 {tstep} 0.03 {tstep+1u} 0.2)
 
 .control
-save v(vout) i(vload_meter)
+save v(vout) i(vload_meter) v(clk) v(vctl) v(xdut.xstage.d1e) v(xdut.xstage.d2e)
 tran 1n 20u 0 $&tmax
 wrdata load_step.txt v(vout) i(vload_meter)
+* each phase's switch command against the clock: one pulse a period, none missed or doubled through the step
+wrdata phases.txt v(xdut.xstage.d1e) v(xdut.xstage.d2e) v(clk) v(vctl)
 rusage time
 .endc
 .end

@@ -107,3 +107,45 @@ def finite(name, number):
     if not math.isfinite(number):
         raise MeasureError(f"{name} is not finite")
     return number
+
+
+def crossings(time, value, level, rising):
+    """Times, interpolated, at which value passes level upward (rising) or downward.
+
+    level is a number or an array as long as value, such as half of a logic supply."""
+    above = value - level
+    if rising:
+        index = np.nonzero((above[:-1] <= 0) & (above[1:] > 0))[0]
+    else:
+        index = np.nonzero((above[:-1] > 0) & (above[1:] <= 0))[0]
+    before, after = above[index], above[index + 1]
+    return time[index] + (time[index + 1] - time[index]) * before / (before - after)
+
+
+def pulses(time, value, level):
+    """Rise and fall times of every high pulse that both starts and ends inside the run."""
+    rises = crossings(time, value, level, True)
+    falls = crossings(time, value, level, False)
+    if len(rises):
+        falls = falls[falls > rises[0]]
+    count = min(len(rises), len(falls))
+    return rises[:count], falls[:count]
+
+
+def on_times(time, value, level, start, stop):
+    """Widths of the high pulses that rise at or after start and fall at or before stop."""
+    _check_span(time, start, stop)
+    rises, falls = pulses(time, value, level)
+    inside = (rises >= start) & (falls <= stop)
+    return falls[inside] - rises[inside]
+
+
+def pulses_per_period(time, value, level, edges):
+    """Rising edges of value in each interval between consecutive edges (a period's start and end)."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2:
+        raise MeasureError("fewer than two edges give no period")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("the edges do not run forward")
+    rises = crossings(time, value, level, True)
+    return np.diff(np.searchsorted(rises, edges))

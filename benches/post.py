@@ -23,7 +23,9 @@ def load_step(folder):
     event = float(time[np.argmax(iload > low + 0.01 * (high - low))])
     dip, before = measure.undershoot(time, vout, event, 2e-6)
     settle, final = measure.settle_time(time, vout, event, 0.01 * VOUT_NOMINAL, 3e-6)
-    return {"undershoot_mv": dip * 1e3, "settle_us": settle * 1e6, "vout_before_v": before, "vout_final_v": final}
+    figures = {"undershoot_mv": dip * 1e3, "settle_us": settle * 1e6, "vout_before_v": before, "vout_final_v": final}
+    figures.update(phases(folder, float(time[0]), on_time=False))
+    return figures
 
 
 def balance_step(folder):
@@ -42,7 +44,8 @@ SWITCHES = ("q1", "q2", "q3", "q4")
 
 
 def converter(folder):
-    """Peak abs(Vds) and abs(Vgs) of each switch over the measured window, and the worst of the four."""
+    """Peak abs(Vds) and abs(Vgs) of each switch over the measured window, the worst of the four, and each
+    phase's pulses over the window."""
     time, columns = measure.load(folder / "stress.txt", 2 * len(SWITCHES))
     start = time[-1] - WINDOW
     if start < time[0]:
@@ -54,6 +57,38 @@ def converter(folder):
         figures[f"{switch}_vgs_peak_v"] = float(np.abs(columns[2 * index + 1][inside]).max())
     figures["switch_vds_peak_v"] = max(figures[f"{switch}_vds_peak_v"] for switch in SWITCHES)
     figures["switch_vgs_peak_v"] = max(figures[f"{switch}_vgs_peak_v"] for switch in SWITCHES)
+    figures.update(phases(folder, start, on_time=True))
+    return figures
+
+
+def phases(folder, start, on_time):
+    """Pulses of each phase's switch command (d1e and d2e, which the drivers follow) from start to the end.
+
+    Counts the rising edges in every clock period of the phase: a period with none has a missed pulse and one
+    with two or more a doubled pulse. With on_time, also the least and greatest width of the whole pulses.
+    The logic threshold is half of VCTL at each sample."""
+    time, (d1, d2, clk, vctl) = measure.load(folder / "phases.txt", 4)
+    if start < time[0]:
+        raise measure.MeasureError("phases.txt begins after the measured window")
+    half = vctl / 2
+    figures = {}
+    faults = 0
+    # Each phase's pulse ends at its clock edge: phase 1 at the rising edges of CLK, phase 2 at the falling ones.
+    for phase, command, rising in (("d1", d1, True), ("d2", d2, False)):
+        edges = measure.crossings(time, clk, half, rising)
+        counts = measure.pulses_per_period(time, command, half, edges[edges >= start])
+        figures[f"{phase}_periods"] = len(counts)
+        figures[f"{phase}_missed_pulses"] = int(np.count_nonzero(counts == 0))
+        figures[f"{phase}_doubled_pulses"] = int(np.count_nonzero(counts > 1))
+        faults += figures[f"{phase}_missed_pulses"] + figures[f"{phase}_doubled_pulses"]
+        if on_time:
+            widths = measure.on_times(time, command, half, start, time[-1])
+            if len(widths) < 2:
+                raise measure.MeasureError(f"{phase} has fewer than two whole pulses in the window")
+            figures[f"{phase}_on_min_ns"] = float(widths.min()) * 1e9
+            figures[f"{phase}_on_max_ns"] = float(widths.max()) * 1e9
+            figures[f"{phase}_on_spread_ns"] = float(widths.max() - widths.min()) * 1e9
+    figures["pulse_faults"] = faults
     return figures
 
 

@@ -50,9 +50,9 @@ xp4 gate pre hi hi sg13_hv_pmos w=240u l=0.45u ng=24
 xn4 gate pre lo lo sg13_hv_nmos w=80u l=0.45u ng=8
 .ends power_stage_ndrive
 
-* RC delay of about 2.5 ns on the control rail (41 kOhm, 75 fF), sets the dead time
-.subckt power_stage_delay in out outn vctl agnd
-xr in r agnd rppd w=0.5e-6 l=80e-6
+* RC delay on the control rail, about 2.5 ns for the 80 um default (41 kOhm, 75 fF): the dead time
+.subckt power_stage_delay in out outn vctl agnd length=80e-6
+xr in r agnd rppd w=0.5e-6 l={length}
 xc r agnd cap_cmim w=7e-6 l=7e-6
 * minimum inverters restore the slow RC edge
 * 45 fF on each inverter's output holds its edge near 1.5 V/ns, so that a transient step cannot jump
@@ -115,17 +115,50 @@ xpc out c m2 vctl sg13_lv_pmos w=2u l=0.13u ng=1
 xpd out d m2 vctl sg13_lv_pmos w=2u l=0.13u ng=1
 .ends power_stage_aoi22
 
-* RC delay of about 29 ns (330 kOhm, 75 fF), the end of the refresh window
-.subckt power_stage_window in out outn vctl agnd
-xr in r agnd rppd w=0.5e-6 l=640e-6
-xc r agnd cap_cmim w=7e-6 l=7e-6
-* minimum inverters restore the slow RC edge, 45 fF as in the dead-time delay
-xp1 outn r vctl vctl sg13_lv_pmos w=1u l=0.13u ng=1
-xn1 outn r agnd agnd sg13_lv_nmos w=0.5u l=0.13u ng=1
-xcn outn agnd cap_cmim w=5.5e-6 l=5.5e-6
-xp2 out outn vctl vctl sg13_lv_pmos w=1u l=0.13u ng=1
-xn2 out outn agnd agnd sg13_lv_nmos w=0.5u l=0.13u ng=1
-.ends power_stage_window
+.subckt power_stage_nor2 a b out vctl agnd
+* series pmos at 2u, twice the inverter's; the parallel nmos at the inverter's 0.5u
+xpa m1 a vctl vctl sg13_lv_pmos w=2u l=0.13u ng=1
+xpb out b m1 vctl sg13_lv_pmos w=2u l=0.13u ng=1
+xna out a agnd agnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnb out b agnd agnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends power_stage_nor2
+
+* out = not majority(a, b, c), mirror form; series nmos at 1u and series pmos at 2u as in the aoi21
+.subckt power_stage_nmaj a b c out vctl agnd
+xna1 out a m1 agnd sg13_lv_nmos w=1u l=0.13u ng=1
+xnb1 m1 b agnd agnd sg13_lv_nmos w=1u l=0.13u ng=1
+xnc out c m2 agnd sg13_lv_nmos w=1u l=0.13u ng=1
+xna2 m2 a agnd agnd sg13_lv_nmos w=1u l=0.13u ng=1
+xnb2 m2 b agnd agnd sg13_lv_nmos w=1u l=0.13u ng=1
+xpa1 m3 a vctl vctl sg13_lv_pmos w=2u l=0.13u ng=1
+xpb1 out b m3 vctl sg13_lv_pmos w=2u l=0.13u ng=1
+xpc out c m4 vctl sg13_lv_pmos w=2u l=0.13u ng=1
+xpa2 m4 a vctl vctl sg13_lv_pmos w=2u l=0.13u ng=1
+xpb2 m4 b vctl vctl sg13_lv_pmos w=2u l=0.13u ng=1
+.ends power_stage_nmaj
+
+* Level latch, q follows d while en is high and holds while enb is high
+* qb = not(d en + q enb + d q). The third term covers the hand-over between en and enb, so that a
+* held high state cannot glitch when the latch opens or closes.
+.subckt power_stage_latch d en enb q vctl agnd
+* three series pairs of nmos, 1u as in the aoi21
+xna qb d m1 agnd sg13_lv_nmos w=1u l=0.13u ng=1
+xnb m1 en agnd agnd sg13_lv_nmos w=1u l=0.13u ng=1
+xnc qb q m2 agnd sg13_lv_nmos w=1u l=0.13u ng=1
+xnd m2 enb agnd agnd sg13_lv_nmos w=1u l=0.13u ng=1
+xne qb d m3 agnd sg13_lv_nmos w=1u l=0.13u ng=1
+xnf m3 q agnd agnd sg13_lv_nmos w=1u l=0.13u ng=1
+* three series pairs, 3u as in the nor3
+xpa m4 d vctl vctl sg13_lv_pmos w=3u l=0.13u ng=1
+xpb m4 en vctl vctl sg13_lv_pmos w=3u l=0.13u ng=1
+xpc m5 q m4 vctl sg13_lv_pmos w=3u l=0.13u ng=1
+xpd m5 enb m4 vctl sg13_lv_pmos w=3u l=0.13u ng=1
+xpe qb d m5 vctl sg13_lv_pmos w=3u l=0.13u ng=1
+xpf qb q m5 vctl sg13_lv_pmos w=3u l=0.13u ng=1
+* output inverter at the minimum inverter's sizes
+xpq q qb vctl vctl sg13_lv_pmos w=1u l=0.13u ng=1
+xnq q qb agnd agnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends power_stage_latch
 
 .subckt power_stage VIN PGND CFP CFN SW D1 D2 EN VCTL AGND
 
@@ -133,22 +166,49 @@ xn2 out outn agnd agnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 cwd1 D1 AGND 30f
 cwd2 D2 AGND 30f
 
+* Commutation order
+* Where the phases' edges meet (D near 0.5), a D1 edge inside a D2 commutation turned Q4 off while Q3 was
+* still in its dead time. CFN then fell a diode below PGND, the Q3 shifter could not be set, and Q2 took
+* 3.2 V. Each phase's falling edge therefore opens a window, from the edge until its off-going switch
+* has been replaced, and the other phase's latch holds its input through it. The falling edge itself
+* reaches the switches one long delay (about 7 ns at tt, 1.8 dead times) after it opens the window, so a
+* rising edge that got through just before has finished its own commutation first. A window opens only
+* on a falling edge and closes on its own delay, so the two latches cannot lock each other.
+* d1e changes only once d1dd has caught up with it (a majority of the request, d1e and d1ddn), so every
+* commutation that starts also finishes. A pulse of a few ns used to reset one switch of a pair before the
+* other's set came, and left both off until the next edge.
+xopen1 win2 open1 VCTL AGND power_stage_inv
+xd1l D1 open1 win2 d1l VCTL AGND power_stage_latch
+xd1x d1l d1x d1xn VCTL AGND power_stage_delay length=160e-6
+xd1r d1l d1x d1rn VCTL AGND power_stage_nor2
+xd1q d1rn d1r VCTL AGND power_stage_inv
+xd1n d1r d1e d1ddn d1n VCTL AGND power_stage_nmaj
+xd1e d1n d1e VCTL AGND power_stage_inv
+xwin1 d1l d1ddn win1 VCTL AGND power_stage_nor2
+
+xopen2 win1 open2 VCTL AGND power_stage_inv
+xd2l D2 open2 win1 d2l VCTL AGND power_stage_latch
+xd2x d2l d2x d2xn VCTL AGND power_stage_delay length=160e-6
+xd2r d2l d2x d2rn VCTL AGND power_stage_nor2
+xd2q d2rn d2r VCTL AGND power_stage_inv
+xd2n d2r d2e d2ddn d2n VCTL AGND power_stage_nmaj
+xd2e d2n d2e VCTL AGND power_stage_inv
+xwin2 d2l d2ddn win2 VCTL AGND power_stage_nor2
+
 * non-overlap and enable
 xenb EN enb VCTL AGND power_stage_inv
-xd1n D1 d1n VCTL AGND power_stage_inv
-xd1d D1 d1d d1dn VCTL AGND power_stage_delay
+xd1d d1e d1d d1dn VCTL AGND power_stage_delay
 xd1dd d1d d1dd d1ddn VCTL AGND power_stage_delay
-xd2n D2 d2n VCTL AGND power_stage_inv
-xd2d D2 d2d d2dn VCTL AGND power_stage_delay
+xd2d d2e d2d d2dn VCTL AGND power_stage_delay
 xd2dd d2d d2dd d2ddn VCTL AGND power_stage_delay
 
-xq1nand EN D1 d1d q1off VCTL AGND power_stage_nand3
+xq1nand EN d1e d1d q1off VCTL AGND power_stage_nand3
 xq1inv q1off q1on VCTL AGND power_stage_inv
-xq4nor enb D1 d1d q4on VCTL AGND power_stage_nor3
+xq4nor enb d1e d1d q4on VCTL AGND power_stage_nor3
 xq4inv q4on q4off VCTL AGND power_stage_inv
-xq2nand EN D2 d2d q2off VCTL AGND power_stage_nand3
+xq2nand EN d2e d2d q2off VCTL AGND power_stage_nand3
 xq2inv q2off q2on VCTL AGND power_stage_inv
-xq3nor enb D2 d2d q3on VCTL AGND power_stage_nor3
+xq3nor enb d2e d2d q3on VCTL AGND power_stage_nor3
 xq3inv q3on q3off VCTL AGND power_stage_inv
 
 * refresh window for the flying-domain shifters
@@ -158,16 +218,16 @@ xq3inv q3on q3off VCTL AGND power_stage_inv
 * through the slew. With only the 2.5 ns pulses, a D2 edge 3 ns after a D1 edge left Q2's latch mid-flip
 * in the slew, it came back on, and Q2 and Q3 shorted CF until the next D2 edge. The window starts after
 * the dead time because CFN sits a diode drop below PGND there, and a held leg then conducts backwards.
-xd1w D1 d1w d1wn VCTL AGND power_stage_window
+xd1w d1e d1w d1wn VCTL AGND power_stage_delay length=640e-6
 xhold d1dd d1wn d1ddn d1w hold VCTL AGND power_stage_aoi22
 
 * set and reset pulses, one delay long, and for Q2 and Q3 also the whole refresh window
 xset1 d1dd VCTL q1off set1 VCTL AGND power_stage_aoi21
-xreset1 d1dn VCTL D1 reset1 VCTL AGND power_stage_aoi21
+xreset1 d1dn VCTL d1e reset1 VCTL AGND power_stage_aoi21
 xset4 d1ddn VCTL q4off set4 VCTL AGND power_stage_aoi21
 xreset4 d1d VCTL d1n reset4 VCTL AGND power_stage_aoi21
 xset2 d2dd hold q2off set2 VCTL AGND power_stage_aoi21
-xreset2 d2dn hold D2 reset2 VCTL AGND power_stage_aoi21
+xreset2 d2dn hold d2e reset2 VCTL AGND power_stage_aoi21
 xset3 d2ddn hold q3off set3 VCTL AGND power_stage_aoi21
 xreset3 d2d hold d2n reset3 VCTL AGND power_stage_aoi21
 

@@ -91,7 +91,8 @@ xrst3p resetb rst2 VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
 * comparator's output low, so each pulse ends at its clock edge even with VTH above the ramp's top.
 * Every period then has both edges of each pulse: the edges re-set the power stage's pulsed level
 * shifters, whose latches otherwise keep a stale state while a duty sits at 100 %, and the off time
-* refreshes Q4's reservoir. 52 ns covers both dead times and about two refresh time constants.
+* refreshes Q4's reservoir. 52 ns covers both dead times and about two refresh time constants at tt.
+* At slow the power stage's falling-edge extension leaves Q4 on for about 37 ns of it, 1.5 time constants.
 * one IBIAS unit (5 uA) into 400 fF reaches the inverter trip near 0.6 V
 xselbn selb sel AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
 xselbp selb sel VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1

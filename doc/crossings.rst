@@ -53,8 +53,9 @@ Crossings
      - 85
      - 3.6
 
-The power stage, the ramps and the PWM comparators act only inside the converter, so their
-shortest testbench is the converter at 200 mA. Each block is run by these testbenches:
+The power stage acts only inside the converter, so its shortest testbench is the converter at
+200 mA. The ramps and the PWM comparators run there and, with the balance core, in ramp_mismatch.
+Each block is run by these testbenches:
 
 .. list-table::
    :header-rows: 1
@@ -83,20 +84,23 @@ shortest testbench is the converter at 200 mA. Each block is run by these testbe
    * - cmfb_loop
      - balance_core, vt_string
      -
+   * - ramp_mismatch
+     - balance_core, ramp, pwm_comparator
+     -
 
 The load step, the balance step and the converter at 30 and 100 mA are not run here.
-The mismatch rows (ea_offset_mismatch, vcf_error_mismatch) bound the spread of 30 samples, and
-we run no samples here, so their figure below is the offset without mismatch. Meeting the limit
-is then necessary but not sufficient. enable_low runs at VIN 3.6 V, the operating point of its
-rows, at every crossing.
+The mismatch rows (ea_offset_mismatch, vcf_error_mismatch, vcf_error_mismatch_loop) bound the
+spread of 30 samples, and we run no samples here, so their figure below is the offset without
+mismatch. Meeting the limit is then necessary but not sufficient. enable_low runs at VIN 3.6 V,
+the operating point of its rows, at every crossing.
 
 Runs
 ----
 
-The circuits are those of commit a35832e.
+The circuits are those of commit 0e9eb8f, which was lost with its machine before it landed; the commit that brings this record holds the same circuits.
 The work tree had no uncommitted changes under cells or benches.
 
-The whole run took 26.7 min of wall time with 3 runs at once, and 57.2 min of ngspice CPU time over 28 runs that printed their cost.
+The whole run took 15.3 min of wall time with 3 runs at once, and 35.3 min of ngspice CPU time over 32 runs that printed their cost.
 The configuration that the runs use is written to build/crossings/crossings.toml. It takes the
 cells, SPICE settings and testbenches of the project's configuration and none of its rows, and
 includes the crossing corners from benches/crossings.toml.
@@ -118,72 +122,100 @@ The worst figure of each row over the crossings, and the crossings where a faile
      - Crossing
      - Status
      - Not judged at
+   * - regulation_slow_hot (named for slow)
+     - -24 to 24
+     - 4.459
+     - mV
+     - fast_hot_low
+     - met
+     -
    * - regulation
      - -24 to 24
-     - -11.928
+     - 8.523
      - mV
-     - fast_slow_passives
+     - slow_fast_passives
+     - met
+     -
+   * - ripple_slow_hot (named for slow)
+     - at most 10
+     - 3.4901
+     - mV
+     - fast_hot_low
      - met
      -
    * - ripple
      - at most 10
-     - 9.4587
+     - 5.0375
      - mV
-     - fast_slow_passives
+     - slow_fast_passives
      - met
      -
    * - ripple_stretch (stretch)
      - at most 5
-     - 9.4587
+     - 5.0375
+     - mV
+     - slow_fast_passives
+     - missed
+     -
+   * - vcf_error_slow_hot (named for slow)
+     - -100 to 100
+     - 8.759
      - mV
      - fast_slow_passives
-     - missed
+     - met
      -
    * - switch_vds_stress (stretch, bounded by a goal)
      - at most 3
-     - 2.9577
+     - 2.7247
      - V
-     - fast_hot_low
+     - slow_hot
+     - met
+     -
+   * - switch_vds_slow_hot (named for slow)
+     - at most 3
+     - 2.7247
+     - V
+     - slow_hot
      - met
      -
    * - switch_vgs_stress (stretch, bounded by a goal)
      - at most 3
-     - 2.3489
+     - 2.3354
      - V
      - fast_slow_passives
      - met
      -
    * - enable_low_q1
      - at most 3
-     - 1.4878
+     - 1.4883
      - V
      - fast_hot_low
      - met
      -
    * - enable_low_q2
      - at most 3
-     - 2.2985
+     - 2.299
      - V
      - slow_fast_passives
      - met
      -
    * - enable_low_q3
      - at most 3
-     - 0.49869
+     - 0.49911
      - V
      - slow_fast_passives
      - met
      -
    * - enable_low_q4
      - at most 3
-     - 0.49506
+     - 0.49522
      - V
      - slow_fast_passives
      - met
      -
    * - error_amp_phase_margin
      - at least 45
-     - 89.362
+     - 89.828
      - deg
      - fast_hot_low
      - met
@@ -197,7 +229,7 @@ The worst figure of each row over the crossings, and the crossings where a faile
      -
    * - output_noise (named for tt and slow)
      - at most 60
-     - 30.134
+     - 30.394
      - uV
      - slow_hot
      - met
@@ -216,6 +248,13 @@ The worst figure of each row over the crossings, and the crossings where a faile
      - fast_hot_low
      - met
      -
+   * - vcf_error_mismatch_loop (3sigma of 30 samples, named for tt, slow and fast)
+     - -100 to 100
+     - 12.262
+     - mV
+     - fast_slow_passives
+     - met
+     -
 
 slow_hot
 --------
@@ -230,11 +269,11 @@ slow_hot
    * - converter
      - ``signoff sim build/crossings/crossings.toml converter --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --at iload=0.2 --out build/crossings/runs/slow_hot/converter``
      - 0
-     - 785
+     - 461
    * - enable_low
      - ``signoff sim build/crossings/crossings.toml enable_low --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --at vin=3.6 --out build/crossings/runs/slow_hot/enable_low``
      - 0
-     - 72
+     - 70
    * - error_amp_loop
      - ``signoff sim build/crossings/crossings.toml error_amp_loop --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_hot/error_amp_loop``
      - 0
@@ -255,6 +294,10 @@ slow_hot
      - ``signoff sim build/crossings/crossings.toml cmfb_loop --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_hot/cmfb_loop``
      - 0
      - 1
+   * - ramp_mismatch
+     - ``signoff sim build/crossings/crossings.toml ramp_mismatch --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_hot/ramp_mismatch``
+     - 0
+     - 10
 
 .. list-table::
    :header-rows: 1
@@ -267,85 +310,141 @@ slow_hot
      - Limit
      - Status
    * - converter
-     - first_top
-     - 0.47326
+     - ramp_top
+     - 0.44509
      -
      -
      -
      - no row here
    * - converter
-     - first_bottom
-     - 0.20487
+     - ramp_bottom
+     - 0.1863
      -
      -
      -
      - no row here
    * - converter
-     - ramp_high
-     - 0.44364
+     - ramp1_phase
+     - 0.18944
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - ramp2_phase
+     - 0.32025
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - vth2_phase
+     - 0.32437
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - vc_run
+     - 0.30921
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - sw_run
+     - 1.1579
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - il_run
+     - 0.19134
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - ramp_span
+     - 0.25879
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - vc_measured
+     - 0.31497
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - d2_measured
+     - 1
      -
      -
      -
      - no row here
    * - converter
      - vout_mean
-     - 1.2041
+     - 1.2036
      -
      -
      -
      - no row here
    * - converter
      - vout_pp
-     - 0.0013202
+     - 0.0019883
      -
      -
      -
      - no row here
    * - converter
      - vcf_mean
-     - 1.4978
+     - 1.4988
      -
      -
      -
      - no row here
    * - converter
      - vcf_early
-     - 1.4978
+     - 1.4998
      -
      -
      -
      - no row here
    * - converter
      - vcf_late
-     - 1.4979
+     - 1.4977
      -
      -
      -
      - no row here
    * - converter
      - pvin
-     - 0.33005
+     - 0.33786
      -
      -
      -
      - no row here
    * - converter
      - pctl
-     - 0.00030824
+     - 0.00030902
      -
      -
      -
      - no row here
    * - converter
      - ictl
-     - -0.00028542
+     - -0.00028614
      -
      -
      -
      - no row here
    * - converter
      - vout_first
-     - 1.2045
+     - 1.2026
      -
      -
      -
@@ -359,238 +458,259 @@ slow_hot
      - no row here
    * - converter
      - vcf_first
-     - 1.5074
+     - 1.4942
      -
      -
      -
      - no row here
    * - converter
      - vcf_last
-     - 1.5071
+     - 1.4946
      -
      -
      -
      - no row here
    * - converter
      - vin_mean
-     - 2.9879
+     - 2.9876
      -
      -
      -
      - no row here
    * - converter
      - cfp_mean
-     - 2.1128
+     - 2.1099
      -
      -
      -
      - no row here
    * - converter
      - cfn_mean
-     - 0.61494
+     - 0.61115
      -
      -
      -
      - no row here
    * - converter
      - vout_error_mv
-     - 4.056
+     - 3.648
+     - mV
+     - regulation_slow_hot (named for slow)
+     - -24 to 24
+     - met
+   * - converter
+     - vout_error_mv
+     - 3.648
      - mV
      - regulation
      - -24 to 24
      - met
    * - converter
      - ripple_mvpp
-     - 1.3202
+     - 1.9883
+     - mV
+     - ripple_slow_hot (named for slow)
+     - at most 10
+     - met
+   * - converter
+     - ripple_mvpp
+     - 1.9883
      - mV
      - ripple
      - at most 10
      - met
    * - converter
      - ripple_mvpp
-     - 1.3202
+     - 1.9883
      - mV
      - ripple_stretch (stretch)
      - at most 5
      - met
    * - converter
      - vcf_error_mv
-     - -2.153
+     - -1.206
      - mV
-     -
-     -
-     - no row here
+     - vcf_error_slow_hot (named for slow)
+     - -100 to 100
+     - met
    * - converter
      - vcf_drift_mv
-     - 0.006
+     - -2.161
      - mV
      -
      -
      - no row here
    * - converter
      - efficiency_pct
-     - 72.524
+     - 71.88
      - \%
      -
      -
      - no row here
    * - converter
      - stored_w
-     - -0.0016865
+     - 0.003263
      - W
      -
      -
      - no row here
    * - converter
      - control_current_ma
-     - 0.29791
+     - 0.29862
      - mA
      -
      -
      - no row here
    * - converter
      - divider_ma
-     - 0.012493
+     - 0.012481
      - mA
      -
      -
      - no row here
    * - converter
      - q1_vds_peak_v
-     - 2.6782
+     - 2.6916
      - V
      -
      -
      - no row here
    * - converter
      - q1_vgs_peak_v
-     - 1.6508
+     - 1.6587
      - V
      -
      -
      - no row here
    * - converter
      - q2_vds_peak_v
-     - 2.6993
+     - 2.7247
      - V
      -
      -
      - no row here
    * - converter
      - q2_vgs_peak_v
-     - 1.7075
+     - 1.7094
      - V
      -
      -
      - no row here
    * - converter
      - q3_vds_peak_v
-     - 1.4807
+     - 1.4761
      - V
      -
      -
      - no row here
    * - converter
      - q3_vgs_peak_v
-     - 1.5419
+     - 1.5447
      - V
      -
      -
      - no row here
    * - converter
      - q4_vds_peak_v
-     - 1.551
+     - 1.5481
      - V
      -
      -
      - no row here
    * - converter
      - q4_vgs_peak_v
-     - 1.3238
+     - 1.323
      - V
      -
      -
      - no row here
    * - converter
      - switch_vds_peak_v
-     - 2.6993
+     - 2.7247
      - V
      - switch_vds_stress (stretch, bounded by a goal)
      - at most 3
      - met
    * - converter
+     - switch_vds_peak_v
+     - 2.7247
+     - V
+     - switch_vds_slow_hot (named for slow)
+     - at most 3
+     - met
+   * - converter
      - switch_vgs_peak_v
-     - 1.7075
+     - 1.7094
      - V
      - switch_vgs_stress (stretch, bounded by a goal)
      - at most 3
      - met
    * - enable_low
      - q1_fall
-     - 1.8154
+     - 1.817
      -
      -
      -
      - no row here
    * - enable_low
      - q2_fall
-     - 1.9296
+     - 1.9366
      -
      -
      -
      - no row here
    * - enable_low
      - q3_fall
-     - 2.3597
+     - 2.3616
      -
      -
      -
      - no row here
    * - enable_low
      - q4_fall
-     - 0.85548
+     - 0.85601
      -
      -
      -
      - no row here
    * - enable_low
      - q1_vds_v
-     - 1.3787
+     - 1.378
      - V
      - enable_low_q1
      - at most 3
      - met
    * - enable_low
      - q2_vds_v
-     - 2.2237
+     - 2.2242
      - V
      - enable_low_q2
      - at most 3
      - met
    * - enable_low
      - q3_vds_v
-     - 0.42383
+     - 0.42432
      - V
      - enable_low_q3
      - at most 3
      - met
    * - enable_low
      - q4_vds_v
-     - 0.42142
+     - 0.42209
      - V
      - enable_low_q4
      - at most 3
      - met
    * - enable_low
      - cfp_v
-     - 2.2213
+     - 2.2219
      - V
      -
      -
      - no row here
    * - enable_low
      - cfn_v
-     - 0.42142
+     - 0.42209
      - V
      -
      -
@@ -604,63 +724,63 @@ slow_hot
      - no row here
    * - enable_low
      - q2_vds_peak_v
-     - 2.2673
+     - 2.2678
      - V
      -
      -
      - no row here
    * - enable_low
      - q3_vds_peak_v
-     - 2.3597
+     - 2.3616
      - V
      -
      -
      - no row here
    * - enable_low
      - q4_vds_peak_v
-     - 0.85548
+     - 0.85601
      - V
      -
      -
      - no row here
    * - error_amp_loop
      - crossover_hz
-     - 2.1914e+06
+     - 2.205e+06
      - Hz
      -
      -
      - no row here
    * - error_amp_loop
      - phase_at_crossover
-     - -80.551
+     - -80.153
      -
      -
      -
      - no row here
    * - error_amp_loop
      - dc_loop_gain
-     - 12.991
+     - 7.3624
      -
      -
      -
      - no row here
    * - error_amp_loop
      - dc_loop_phase
-     - 82.137
+     - 84.887
      -
      -
      -
      - no row here
    * - error_amp_loop
      - phase_margin_deg
-     - 99.449
+     - 99.847
      - deg
      - error_amp_phase_margin
      - at least 45
      - met
    * - error_amp_loop
      - crossover_mhz
-     - 2.1914
+     - 2.205
      - MHz
      -
      -
@@ -695,14 +815,14 @@ slow_hot
      - no row here
    * - noise
      - vout_noise_uvrms
-     - 30.134
+     - 30.394
      - uV
      - output_noise (named for tt and slow)
      - at most 60
      - met
    * - noise
      - input_noise_uvrms
-     - 20.089
+     - 20.263
      - uV
      -
      -
@@ -784,6 +904,97 @@ slow_hot
      -
      -
      - no row here
+   * - ramp_mismatch
+     - width1
+     - 1.4423e-07
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - width2
+     - 1.4568e-07
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - ramp1_early
+     - 0.40513
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - ramp1_late
+     - 0.21803
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - ramp2_early
+     - 0.40482
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - ramp2_late
+     - 0.21732
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - pulse_difference_ns
+     - -1.4576
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - vd_needed_mv
+     - 0.78003
+     - mV
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - slope_mismatch_pct
+     - -0.21345
+     - \%
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - vcf_null
+     - 1.5018
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - vcf_loop
+     - 1.5014
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - vcf_error_mv
+     - 1.364
+     - mV
+     - vcf_error_mismatch_loop (3sigma of 30 samples, named for tt, slow and fast)
+     - -100 to 100
+     - met
+   * - ramp_mismatch
+     - vcf_core_error_mv
+     - 1.81
+     - mV
+     -
+     -
+     - no row here
 
 fast_hot_low
 ------------
@@ -798,11 +1009,11 @@ fast_hot_low
    * - converter
      - ``signoff sim build/crossings/crossings.toml converter --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --at iload=0.2 --out build/crossings/runs/fast_hot_low/converter``
      - 0
-     - 727
+     - 434
    * - enable_low
      - ``signoff sim build/crossings/crossings.toml enable_low --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --at vin=3.6 --out build/crossings/runs/fast_hot_low/enable_low``
      - 0
-     - 75
+     - 72
    * - error_amp_loop
      - ``signoff sim build/crossings/crossings.toml error_amp_loop --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_hot_low/error_amp_loop``
      - 0
@@ -823,6 +1034,10 @@ fast_hot_low
      - ``signoff sim build/crossings/crossings.toml cmfb_loop --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_hot_low/cmfb_loop``
      - 0
      - 1
+   * - ramp_mismatch
+     - ``signoff sim build/crossings/crossings.toml ramp_mismatch --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_hot_low/ramp_mismatch``
+     - 0
+     - 9
 
 .. list-table::
    :header-rows: 1
@@ -835,330 +1050,407 @@ fast_hot_low
      - Limit
      - Status
    * - converter
-     - first_top
-     - 0.49632
+     - ramp_top
+     - 0.4082
      -
      -
      -
      - no row here
    * - converter
-     - first_bottom
-     - 0.1585
+     - ramp_bottom
+     - 0.092587
      -
      -
      -
      - no row here
    * - converter
-     - ramp_high
-     - 0.40699
+     - ramp1_phase
+     - 0.095177
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - ramp2_phase
+     - 0.24874
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - vth2_phase
+     - 0.27665
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - vc_run
+     - 0.2995
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - sw_run
+     - 1.4054
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - il_run
+     - 0.29225
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - ramp_span
+     - 0.31561
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - vc_measured
+     - 0.26255
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - d2_measured
+     - 0
      -
      -
      -
      - no row here
    * - converter
      - vout_mean
-     - 1.1989
+     - 1.2045
      -
      -
      -
      - no row here
    * - converter
      - vout_pp
-     - 0.0070478
+     - 0.0034901
      -
      -
      -
      - no row here
    * - converter
      - vcf_mean
-     - 1.4953
+     - 1.4976
      -
      -
      -
      - no row here
    * - converter
      - vcf_early
-     - 1.4959
+     - 1.4974
      -
      -
      -
      - no row here
    * - converter
      - vcf_late
-     - 1.4947
+     - 1.4975
      -
      -
      -
      - no row here
    * - converter
      - pvin
-     - 0.3261
+     - 0.31211
      -
      -
      -
      - no row here
    * - converter
      - pctl
-     - 0.00032307
+     - 0.00032451
      -
      -
      -
      - no row here
    * - converter
      - ictl
-     - -0.00029915
+     - -0.00030048
      -
      -
      -
      - no row here
    * - converter
      - vout_first
-     - 1.1952
+     - 1.2022
      -
      -
      -
      - no row here
    * - converter
      - vout_last
-     - 1.2019
+     - 1.2044
      -
      -
      -
      - no row here
    * - converter
      - vcf_first
-     - 1.5099
+     - 1.5095
      -
      -
      -
      - no row here
    * - converter
      - vcf_last
-     - 1.5076
+     - 1.5085
      -
      -
      -
      - no row here
    * - converter
      - vin_mean
-     - 2.988
+     - 2.9885
      -
      -
      -
      - no row here
    * - converter
      - cfp_mean
-     - 2.0973
+     - 2.0951
      -
      -
      -
      - no row here
    * - converter
      - cfn_mean
-     - 0.60201
+     - 0.59755
      -
      -
      -
      - no row here
    * - converter
      - vout_error_mv
-     - -1.059
+     - 4.459
+     - mV
+     - regulation_slow_hot (named for slow)
+     - -24 to 24
+     - met
+   * - converter
+     - vout_error_mv
+     - 4.459
      - mV
      - regulation
      - -24 to 24
      - met
    * - converter
      - ripple_mvpp
-     - 7.0478
+     - 3.4901
+     - mV
+     - ripple_slow_hot (named for slow)
+     - at most 10
+     - met
+   * - converter
+     - ripple_mvpp
+     - 3.4901
      - mV
      - ripple
      - at most 10
      - met
    * - converter
      - ripple_mvpp
-     - 7.0478
+     - 3.4901
      - mV
      - ripple_stretch (stretch)
      - at most 5
-     - missed
+     - met
    * - converter
      - vcf_error_mv
-     - -4.729
+     - -2.406
      - mV
-     -
-     -
-     - no row here
+     - vcf_error_slow_hot (named for slow)
+     - -100 to 100
+     - met
    * - converter
      - vcf_drift_mv
-     - -1.175
+     - 0.124
      - mV
      -
      -
      - no row here
    * - converter
      - efficiency_pct
-     - 76.868
+     - 78.254
      - \%
      -
      -
      - no row here
    * - converter
      - stored_w
-     - 0.014471
+     - 0.004599
      - W
      -
      -
      - no row here
    * - converter
      - control_current_ma
-     - 0.31436
+     - 0.31568
      - mA
      -
      -
      - no row here
    * - converter
      - divider_ma
-     - 0.015208
+     - 0.015195
      - mA
      -
      -
      - no row here
    * - converter
      - q1_vds_peak_v
-     - 2.9577
+     - 2.5383
      - V
      -
      -
      - no row here
    * - converter
      - q1_vgs_peak_v
-     - 1.6253
+     - 1.6379
      - V
      -
      -
      - no row here
    * - converter
      - q2_vds_peak_v
-     - 2.5572
+     - 2.5504
      - V
      -
      -
      - no row here
    * - converter
      - q2_vgs_peak_v
-     - 1.7415
+     - 1.7585
      - V
      -
      -
      - no row here
    * - converter
      - q3_vds_peak_v
-     - 1.6697
+     - 1.5981
      - V
      -
      -
      - no row here
    * - converter
      - q3_vgs_peak_v
-     - 1.6535
+     - 1.9076
      - V
      -
      -
      - no row here
    * - converter
      - q4_vds_peak_v
-     - 1.7541
+     - 1.8367
      - V
      -
      -
      - no row here
    * - converter
      - q4_vgs_peak_v
-     - 1.3475
+     - 1.3813
      - V
      -
      -
      - no row here
    * - converter
      - switch_vds_peak_v
-     - 2.9577
+     - 2.5504
      - V
      - switch_vds_stress (stretch, bounded by a goal)
      - at most 3
      - met
    * - converter
+     - switch_vds_peak_v
+     - 2.5504
+     - V
+     - switch_vds_slow_hot (named for slow)
+     - at most 3
+     - met
+   * - converter
      - switch_vgs_peak_v
-     - 1.7415
+     - 1.9076
      - V
      - switch_vgs_stress (stretch, bounded by a goal)
      - at most 3
      - met
    * - enable_low
      - q1_fall
-     - 1.808
+     - 1.8073
      -
      -
      -
      - no row here
    * - enable_low
      - q2_fall
-     - 1.9708
+     - 2.0828
      -
      -
      -
      - no row here
    * - enable_low
      - q3_fall
-     - 2.336
+     - 2.3385
      -
      -
      -
      - no row here
    * - enable_low
      - q4_fall
-     - 0.93162
+     - 0.92261
      -
      -
      -
      - no row here
    * - enable_low
      - q1_vds_v
-     - 1.4878
+     - 1.4883
      - V
      - enable_low_q1
      - at most 3
      - met
    * - enable_low
      - q2_vds_v
-     - 2.1247
+     - 2.1251
      - V
      - enable_low_q2
      - at most 3
      - met
    * - enable_low
      - q3_vds_v
-     - 0.3249
+     - 0.32526
      - V
      - enable_low_q3
      - at most 3
      - met
    * - enable_low
      - q4_vds_v
-     - 0.31232
+     - 0.31183
      - V
      - enable_low_q4
      - at most 3
      - met
    * - enable_low
      - cfp_v
-     - 2.1121
+     - 2.1117
      - V
      -
      -
      - no row here
    * - enable_low
      - cfn_v
-     - 0.31232
+     - 0.31183
      - V
      -
      -
@@ -1179,56 +1471,56 @@ fast_hot_low
      - no row here
    * - enable_low
      - q3_vds_peak_v
-     - 2.336
+     - 2.3385
      - V
      -
      -
      - no row here
    * - enable_low
      - q4_vds_peak_v
-     - 0.93162
+     - 0.92261
      - V
      -
      -
      - no row here
    * - error_amp_loop
      - crossover_hz
-     - 2.8476e+06
+     - 2.8663e+06
      - Hz
      -
      -
      - no row here
    * - error_amp_loop
      - phase_at_crossover
-     - -90.638
+     - -90.172
      -
      -
      -
      - no row here
    * - error_amp_loop
      - dc_loop_gain
-     - 12.89
+     - 7.2879
      -
      -
      -
      - no row here
    * - error_amp_loop
      - dc_loop_phase
-     - 84.272
+     - 86.195
      -
      -
      -
      - no row here
    * - error_amp_loop
      - phase_margin_deg
-     - 89.362
+     - 89.828
      - deg
      - error_amp_phase_margin
      - at least 45
      - met
    * - error_amp_loop
      - crossover_mhz
-     - 2.8476
+     - 2.8663
      - MHz
      -
      -
@@ -1263,14 +1555,14 @@ fast_hot_low
      - no row here
    * - noise
      - vout_noise_uvrms
-     - 28.374
+     - 28.769
      - uV
      - output_noise (named for tt and slow)
      - at most 60
      - met
    * - noise
      - input_noise_uvrms
-     - 18.916
+     - 19.179
      - uV
      -
      -
@@ -1352,6 +1644,97 @@ fast_hot_low
      -
      -
      - no row here
+   * - ramp_mismatch
+     - width1
+     - 2.8e-07
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - width2
+     - 2.8053e-07
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - ramp1_early
+     - 0.34867
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - ramp1_late
+     - 0.12268
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - ramp2_early
+     - 0.34837
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - ramp2_late
+     - 0.12241
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - pulse_difference_ns
+     - -0.5294
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - vd_needed_mv
+     - 0.3418
+     - mV
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - slope_mismatch_pct
+     - 0.014294
+     - \%
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - vcf_null
+     - 1.5033
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - vcf_loop
+     - 1.503
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - vcf_error_mv
+     - 2.952
+     - mV
+     - vcf_error_mismatch_loop (3sigma of 30 samples, named for tt, slow and fast)
+     - -100 to 100
+     - met
+   * - ramp_mismatch
+     - vcf_core_error_mv
+     - 3.271
+     - mV
+     -
+     -
+     - no row here
 
 slow_fast_passives
 ------------------
@@ -1366,11 +1749,11 @@ slow_fast_passives
    * - converter
      - ``signoff sim build/crossings/crossings.toml converter --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --at iload=0.2 --out build/crossings/runs/slow_fast_passives/converter``
      - 0
-     - 769
+     - 442
    * - enable_low
      - ``signoff sim build/crossings/crossings.toml enable_low --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --at vin=3.6 --out build/crossings/runs/slow_fast_passives/enable_low``
      - 0
-     - 73
+     - 65
    * - error_amp_loop
      - ``signoff sim build/crossings/crossings.toml error_amp_loop --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_fast_passives/error_amp_loop``
      - 0
@@ -1391,6 +1774,10 @@ slow_fast_passives
      - ``signoff sim build/crossings/crossings.toml cmfb_loop --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_fast_passives/cmfb_loop``
      - 0
      - 2
+   * - ramp_mismatch
+     - ``signoff sim build/crossings/crossings.toml ramp_mismatch --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_fast_passives/ramp_mismatch``
+     - 0
+     - 8
 
 .. list-table::
    :header-rows: 1
@@ -1403,400 +1790,456 @@ slow_fast_passives
      - Limit
      - Status
    * - converter
-     - first_top
-     - 0.47017
+     - ramp_top
+     - 0.3915
      -
      -
      -
      - no row here
    * - converter
-     - first_bottom
-     - 0.14642
+     - ramp_bottom
+     - 0.087535
      -
      -
      -
      - no row here
    * - converter
-     - ramp_high
-     - 0.38995
+     - ramp1_phase
+     - 0.090259
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - ramp2_phase
+     - 0.24166
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - vth2_phase
+     - 0.29596
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - vc_run
+     - 0.29209
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - sw_run
+     - 1.4554
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - il_run
+     - 0.34639
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - ramp_span
+     - 0.30396
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - vc_measured
+     - 0.24215
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - d2_measured
+     - 1
      -
      -
      -
      - no row here
    * - converter
      - vout_mean
-     - 1.2059
+     - 1.2085
      -
      -
      -
      - no row here
    * - converter
      - vout_pp
-     - 0.0023402
+     - 0.0050375
      -
      -
      -
      - no row here
    * - converter
      - vcf_mean
-     - 1.4948
+     - 1.4956
      -
      -
      -
      - no row here
    * - converter
      - vcf_early
-     - 1.4946
+     - 1.4962
      -
      -
      -
      - no row here
    * - converter
      - vcf_late
-     - 1.4949
+     - 1.4958
      -
      -
      -
      - no row here
    * - converter
      - pvin
-     - 0.30295
+     - 0.31941
      -
      -
      -
      - no row here
    * - converter
      - pctl
-     - 0.00029772
+     - 0.00029877
      -
      -
      -
      - no row here
    * - converter
      - ictl
-     - -0.00027567
+     - -0.00027665
      -
      -
      -
      - no row here
    * - converter
      - vout_first
-     - 1.2061
+     - 1.2052
      -
      -
      -
      - no row here
    * - converter
      - vout_last
-     - 1.2048
+     - 1.2076
      -
      -
      -
      - no row here
    * - converter
      - vcf_first
-     - 1.5076
+     - 1.5091
      -
      -
      -
      - no row here
    * - converter
      - vcf_last
-     - 1.5069
+     - 1.5063
      -
      -
      -
      - no row here
    * - converter
      - vin_mean
-     - 2.9889
+     - 2.9883
      -
      -
      -
      - no row here
    * - converter
      - cfp_mean
-     - 2.101
+     - 2.0925
      -
      -
      -
      - no row here
    * - converter
      - cfn_mean
-     - 0.60629
+     - 0.59693
      -
      -
      -
      - no row here
    * - converter
      - vout_error_mv
-     - 5.941
+     - 8.523
      - mV
      - regulation
      - -24 to 24
      - met
    * - converter
      - ripple_mvpp
-     - 2.3402
+     - 5.0375
      - mV
      - ripple
      - at most 10
      - met
    * - converter
      - ripple_mvpp
-     - 2.3402
+     - 5.0375
      - mV
      - ripple_stretch (stretch)
      - at most 5
-     - met
+     - missed
    * - converter
      - vcf_error_mv
-     - -5.23
+     - -4.379
      - mV
      -
      -
      - no row here
    * - converter
      - vcf_drift_mv
-     - 0.25
+     - -0.376
      - mV
      -
      -
      - no row here
    * - converter
      - efficiency_pct
-     - 78.553
+     - 76.529
      - \%
      -
      -
      - no row here
    * - converter
      - stored_w
-     - -0.0037875
+     - 0.0038757
      - W
      -
      -
      - no row here
    * - converter
      - control_current_ma
-     - 0.29118
+     - 0.29211
      - mA
      -
      -
      - no row here
    * - converter
      - divider_ma
-     - 0.015507
+     - 0.015466
      - mA
      -
      -
      - no row here
    * - converter
      - q1_vds_peak_v
-     - 2.8202
+     - 2.6448
      - V
      -
      -
      - no row here
    * - converter
      - q1_vgs_peak_v
-     - 1.6353
+     - 1.6464
      - V
      -
      -
      - no row here
    * - converter
      - q2_vds_peak_v
-     - 2.5904
+     - 2.7099
      - V
      -
      -
      - no row here
    * - converter
      - q2_vgs_peak_v
-     - 1.7848
+     - 1.7957
      - V
      -
      -
      - no row here
    * - converter
      - q3_vds_peak_v
-     - 1.601
+     - 1.6031
      - V
      -
      -
      - no row here
    * - converter
      - q3_vgs_peak_v
-     - 1.6199
+     - 1.8936
      - V
      -
      -
      - no row here
    * - converter
      - q4_vds_peak_v
-     - 1.6851
+     - 1.8386
      - V
      -
      -
      - no row here
    * - converter
      - q4_vgs_peak_v
-     - 1.3815
+     - 1.4065
      - V
      -
      -
      - no row here
    * - converter
      - switch_vds_peak_v
-     - 2.8202
+     - 2.7099
      - V
      - switch_vds_stress (stretch, bounded by a goal)
      - at most 3
      - met
    * - converter
      - switch_vgs_peak_v
-     - 1.7848
+     - 1.8936
      - V
      - switch_vgs_stress (stretch, bounded by a goal)
      - at most 3
      - met
    * - enable_low
      - q1_fall
-     - 1.8211
+     - 1.8187
      -
      -
      -
      - no row here
    * - enable_low
      - q2_fall
-     - 1.9435
+     - 2.0574
      -
      -
      -
      - no row here
    * - enable_low
      - q3_fall
-     - 2.43
+     - 2.4302
      -
      -
      -
      - no row here
    * - enable_low
      - q4_fall
-     - 0.84137
+     - 0.83628
      -
      -
      -
      - no row here
    * - enable_low
      - q1_vds_v
-     - 1.305
+     - 1.3049
      - V
      - enable_low_q1
      - at most 3
      - met
    * - enable_low
      - q2_vds_v
-     - 2.2985
+     - 2.299
      - V
      - enable_low_q2
      - at most 3
      - met
    * - enable_low
      - q3_vds_v
-     - 0.49869
+     - 0.49911
      - V
      - enable_low_q3
      - at most 3
      - met
    * - enable_low
      - q4_vds_v
-     - 0.49506
+     - 0.49522
      - V
      - enable_low_q4
      - at most 3
      - met
    * - enable_low
      - cfp_v
-     - 2.2949
+     - 2.2951
      - V
      -
      -
      - no row here
    * - enable_low
      - cfn_v
-     - 0.49506
+     - 0.49523
      - V
      -
      -
      - no row here
    * - enable_low
      - q1_vds_peak_v
-     - 1.8211
+     - 1.821
      - V
      -
      -
      - no row here
    * - enable_low
      - q2_vds_peak_v
-     - 2.333
+     - 2.3331
      - V
      -
      -
      - no row here
    * - enable_low
      - q3_vds_peak_v
-     - 2.4301
+     - 2.4302
      - V
      -
      -
      - no row here
    * - enable_low
      - q4_vds_peak_v
-     - 0.84137
+     - 0.83628
      - V
      -
      -
      - no row here
    * - error_amp_loop
      - crossover_hz
-     - 4.0075e+06
+     - 4.0335e+06
      - Hz
      -
      -
      - no row here
    * - error_amp_loop
      - phase_at_crossover
-     - -78.827
+     - -78.555
      -
      -
      -
      - no row here
    * - error_amp_loop
      - dc_loop_gain
-     - 17.571
+     - 9.933
      -
      -
      -
      - no row here
    * - error_amp_loop
      - dc_loop_phase
-     - 84.403
+     - 86.246
      -
      -
      -
      - no row here
    * - error_amp_loop
      - phase_margin_deg
-     - 101.17
+     - 101.45
      - deg
      - error_amp_phase_margin
      - at least 45
      - met
    * - error_amp_loop
      - crossover_mhz
-     - 4.0075
+     - 4.0335
      - MHz
      -
      -
@@ -1831,14 +2274,14 @@ slow_fast_passives
      - no row here
    * - noise
      - vout_noise_uvrms
-     - 23.699
+     - 24.039
      - uV
      - output_noise (named for tt and slow)
      - at most 60
      - met
    * - noise
      - input_noise_uvrms
-     - 15.799
+     - 16.026
      - uV
      -
      -
@@ -1920,6 +2363,97 @@ slow_fast_passives
      -
      -
      - no row here
+   * - ramp_mismatch
+     - width1
+     - 2.8775e-07
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - width2
+     - 2.8811e-07
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - ramp1_early
+     - 0.3398
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - ramp1_late
+     - 0.12052
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - ramp2_early
+     - 0.33963
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - ramp2_late
+     - 0.12036
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - pulse_difference_ns
+     - -0.3553
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - vd_needed_mv
+     - 0.2226
+     - mV
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - slope_mismatch_pct
+     - 0.0045148
+     - \%
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - vcf_null
+     - 1.5014
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - vcf_loop
+     - 1.5013
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - vcf_error_mv
+     - 1.266
+     - mV
+     - vcf_error_mismatch_loop (3sigma of 30 samples, named for tt, slow and fast)
+     - -100 to 100
+     - met
+   * - ramp_mismatch
+     - vcf_core_error_mv
+     - 1.381
+     - mV
+     -
+     -
+     - no row here
 
 fast_slow_passives
 ------------------
@@ -1934,11 +2468,11 @@ fast_slow_passives
    * - converter
      - ``signoff sim build/crossings/crossings.toml converter --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --at iload=0.2 --out build/crossings/runs/fast_slow_passives/converter``
      - 0
-     - 876
+     - 481
    * - enable_low
      - ``signoff sim build/crossings/crossings.toml enable_low --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --at vin=3.6 --out build/crossings/runs/fast_slow_passives/enable_low``
      - 0
-     - 78
+     - 74
    * - error_amp_loop
      - ``signoff sim build/crossings/crossings.toml error_amp_loop --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_slow_passives/error_amp_loop``
      - 0
@@ -1958,7 +2492,11 @@ fast_slow_passives
    * - cmfb_loop
      - ``signoff sim build/crossings/crossings.toml cmfb_loop --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_slow_passives/cmfb_loop``
      - 0
-     - 1
+     - 2
+   * - ramp_mismatch
+     - ``signoff sim build/crossings/crossings.toml ramp_mismatch --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_slow_passives/ramp_mismatch``
+     - 0
+     - 8
 
 .. list-table::
    :header-rows: 1
@@ -1971,50 +2509,106 @@ fast_slow_passives
      - Limit
      - Status
    * - converter
-     - first_top
-     - 0.504
+     - ramp_top
+     - 0.50268
      -
      -
      -
      - no row here
    * - converter
-     - first_bottom
-     - 0.22215
+     - ramp_bottom
+     - 0.22252
      -
      -
      -
      - no row here
    * - converter
-     - ramp_high
-     - 0.50078
+     - ramp1_phase
+     - 0.22522
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - ramp2_phase
+     - 0.36235
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - vth2_phase
+     - 0.25681
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - vc_run
+     - 0.29934
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - sw_run
+     - 0.72461
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - il_run
+     - 0.053268
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - ramp_span
+     - 0.28016
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - vc_measured
+     - 0.35641
+     -
+     -
+     -
+     - no row here
+   * - converter
+     - d2_measured
+     - 0
      -
      -
      -
      - no row here
    * - converter
      - vout_mean
-     - 1.1881
+     - 1.197
      -
      -
      -
      - no row here
    * - converter
      - vout_pp
-     - 0.0094587
+     - 0.0014552
      -
      -
      -
      - no row here
    * - converter
      - vcf_mean
-     - 1.8074
+     - 1.8088
      -
      -
      -
      - no row here
    * - converter
      - vcf_early
-     - 1.8074
+     - 1.8103
      -
      -
      -
@@ -2028,203 +2622,224 @@ fast_slow_passives
      - no row here
    * - converter
      - pvin
-     - 0.32202
+     - 0.29132
      -
      -
      -
      - no row here
    * - converter
      - pctl
-     - 0.00041776
+     - 0.00042093
      -
      -
      -
      - no row here
    * - converter
      - ictl
-     - -0.00031649
+     - -0.0003189
      -
      -
      -
      - no row here
    * - converter
      - vout_first
-     - 1.1835
+     - 1.1976
      -
      -
      -
      - no row here
    * - converter
      - vout_last
-     - 1.1924
+     - 1.1977
      -
      -
      -
      - no row here
    * - converter
      - vcf_first
-     - 1.819
+     - 1.82
      -
      -
      -
      - no row here
    * - converter
      - vcf_last
-     - 1.8185
+     - 1.817
      -
      -
      -
      - no row here
    * - converter
      - vin_mean
-     - 3.5901
+     - 3.5911
      -
      -
      -
      - no row here
    * - converter
      - cfp_mean
-     - 2.4031
+     - 2.4074
      -
      -
      -
      - no row here
    * - converter
      - cfn_mean
-     - 0.59571
+     - 0.59867
      -
      -
      -
      - no row here
    * - converter
      - vout_error_mv
-     - -11.928
+     - -3.018
+     - mV
+     - regulation_slow_hot (named for slow)
+     - -24 to 24
+     - met
+   * - converter
+     - vout_error_mv
+     - -3.018
      - mV
      - regulation
      - -24 to 24
      - met
    * - converter
      - ripple_mvpp
-     - 9.4587
+     - 1.4552
+     - mV
+     - ripple_slow_hot (named for slow)
+     - at most 10
+     - met
+   * - converter
+     - ripple_mvpp
+     - 1.4552
      - mV
      - ripple
      - at most 10
      - met
    * - converter
      - ripple_mvpp
-     - 9.4587
+     - 1.4552
      - mV
      - ripple_stretch (stretch)
      - at most 5
-     - missed
+     - met
    * - converter
      - vcf_error_mv
-     - 7.388
+     - 8.759
      - mV
-     -
-     -
-     - no row here
+     - vcf_error_slow_hot (named for slow)
+     - -100 to 100
+     - met
    * - converter
      - vcf_drift_mv
-     - -0.059
+     - -2.923
      - mV
      -
      -
      - no row here
    * - converter
      - efficiency_pct
-     - 78.766
+     - 81.463
      - \%
      -
      -
      - no row here
    * - converter
      - stored_w
-     - 0.020769
+     - -0.0021313
      - W
      -
      -
      - no row here
    * - converter
      - control_current_ma
-     - 0.33102
+     - 0.33344
      - mA
      -
      -
      - no row here
    * - converter
      - divider_ma
-     - 0.014528
+     - 0.014543
      - mA
      -
      -
      - no row here
    * - converter
      - q1_vds_peak_v
-     - 2.7064
+     - 2.6856
      - V
      -
      -
      - no row here
    * - converter
      - q1_vgs_peak_v
-     - 1.9225
+     - 1.9141
      - V
      -
      -
      - no row here
    * - converter
      - q2_vds_peak_v
-     - 2.7443
+     - 2.7173
      - V
      -
      -
      - no row here
    * - converter
      - q2_vgs_peak_v
-     - 1.9964
+     - 2.0006
      - V
      -
      -
      - no row here
    * - converter
      - q3_vds_peak_v
-     - 2.0113
+     - 2.0265
      - V
      -
      -
      - no row here
    * - converter
      - q3_vgs_peak_v
-     - 2.3489
+     - 2.3354
      - V
      -
      -
      - no row here
    * - converter
      - q4_vds_peak_v
-     - 2.2096
+     - 2.2106
      - V
      -
      -
      - no row here
    * - converter
      - q4_vgs_peak_v
-     - 1.7025
+     - 1.7181
      - V
      -
      -
      - no row here
    * - converter
      - switch_vds_peak_v
-     - 2.7443
+     - 2.7173
      - V
      - switch_vds_stress (stretch, bounded by a goal)
      - at most 3
      - met
    * - converter
+     - switch_vds_peak_v
+     - 2.7173
+     - V
+     - switch_vds_slow_hot (named for slow)
+     - at most 3
+     - met
+   * - converter
      - switch_vgs_peak_v
-     - 2.3489
+     - 2.3354
      - V
      - switch_vgs_stress (stretch, bounded by a goal)
      - at most 3
@@ -2238,63 +2853,63 @@ fast_slow_passives
      - no row here
    * - enable_low
      - q2_fall
-     - 2.0952
+     - 2.1037
      -
      -
      -
      - no row here
    * - enable_low
      - q3_fall
-     - 2.4227
+     - 2.4238
      -
      -
      -
      - no row here
    * - enable_low
      - q4_fall
-     - 0.92245
+     - 0.92112
      -
      -
      -
      - no row here
    * - enable_low
      - q1_vds_v
-     - 1.4692
+     - 1.4685
      - V
      - enable_low_q1
      - at most 3
      - met
    * - enable_low
      - q2_vds_v
-     - 2.1396
+     - 2.14
      - V
      - enable_low_q2
      - at most 3
      - met
    * - enable_low
      - q3_vds_v
-     - 0.33983
+     - 0.3402
      - V
      - enable_low_q3
      - at most 3
      - met
    * - enable_low
      - q4_vds_v
-     - 0.33089
+     - 0.33163
      - V
      - enable_low_q4
      - at most 3
      - met
    * - enable_low
      - cfp_v
-     - 2.1307
+     - 2.1314
      - V
      -
      -
      - no row here
    * - enable_low
      - cfn_v
-     - 0.33089
+     - 0.33163
      - V
      -
      -
@@ -2308,63 +2923,63 @@ fast_slow_passives
      - no row here
    * - enable_low
      - q2_vds_peak_v
-     - 2.1989
+     - 2.199
      - V
      -
      -
      - no row here
    * - enable_low
      - q3_vds_peak_v
-     - 2.4227
+     - 2.4238
      - V
      -
      -
      - no row here
    * - enable_low
      - q4_vds_peak_v
-     - 0.92245
+     - 0.92112
      - V
      -
      -
      - no row here
    * - error_amp_loop
      - crossover_hz
-     - 2.8785e+06
+     - 2.8966e+06
      - Hz
      -
      -
      - no row here
    * - error_amp_loop
      - phase_at_crossover
-     - -73.251
+     - -72.999
      -
      -
      -
      - no row here
    * - error_amp_loop
      - dc_loop_gain
-     - 28.958
+     - 16.412
      -
      -
      -
      - no row here
    * - error_amp_loop
      - dc_loop_phase
-     - 81.567
+     - 84.304
      -
      -
      -
      - no row here
    * - error_amp_loop
      - phase_margin_deg
-     - 106.75
+     - 107
      - deg
      - error_amp_phase_margin
      - at least 45
      - met
    * - error_amp_loop
      - crossover_mhz
-     - 2.8785
+     - 2.8966
      - MHz
      -
      -
@@ -2399,14 +3014,14 @@ fast_slow_passives
      - no row here
    * - noise
      - vout_noise_uvrms
-     - 28.324
+     - 28.611
      - uV
      - output_noise (named for tt and slow)
      - at most 60
      - met
    * - noise
      - input_noise_uvrms
-     - 18.883
+     - 19.074
      - uV
      -
      -
@@ -2485,6 +3100,97 @@ fast_slow_passives
      - crossover_mhz
      - 22.561
      - MHz
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - width1
+     - 4.302e-08
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - width2
+     - 4.4361e-08
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - ramp1_early
+     - 0.45012
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - ramp1_late
+     - 0.25285
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - ramp2_early
+     - 0.44989
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - ramp2_late
+     - 0.25216
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - pulse_difference_ns
+     - -1.341
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - vd_needed_mv
+     - 0.75667
+     - mV
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - slope_mismatch_pct
+     - -0.23955
+     - \%
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - vcf_null
+     - 1.8126
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - vcf_loop
+     - 1.8123
+     -
+     -
+     -
+     - no row here
+   * - ramp_mismatch
+     - vcf_error_mv
+     - 12.262
+     - mV
+     - vcf_error_mismatch_loop (3sigma of 30 samples, named for tt, slow and fast)
+     - -100 to 100
+     - met
+   * - ramp_mismatch
+     - vcf_core_error_mv
+     - 12.642
+     - mV
      -
      -
      - no row here

@@ -159,8 +159,17 @@ Converter runs that had not settled
 
    The fix is in scripts/settled.py and benches/start.inc. RAMP1 starts at the bottom of its fall, and both ramps start where a two-period first run finds them at the same phase. The Q2 and Q3 latches start in the state that D2 will have at t = 0, judged from VTH2 against RAMP2 in that first run. The inductor current starts at the top of its ripple. VC takes one step from the VC and switch-node mean of the first run's second period, counting the switches' share of the series loss on the inductor current's error there. In 12 us copies of the converter deck with the new start (outside the benches), VC's start was 0.3 mV (fast, 200 mA), 0.6 mV (tt, 30 mA) and 4.1 mV (slow, 200 mA) from its settled value. Over 5 us windows that began 1 to 6 us into those runs, the mean output moved by at most 0.9 mV and the mean CF by at most 2.0 mV. The converter deck now settles for 2 us before its window, where it took 10 us. The first run costs 1 us of each transient.
 
-Q2 above 3.0 V where the phases' edges meet (not fixed)
-   Once the converter runs settled, the slow corner at 200 mA sat at a duty of 0.5, and a signoff sim run of the converter deck there gave 3.21 V of Vds on Q2 at 3.77 us, against the 3.0 V rating. A 0.4 us copy of that deck with the power-stage nodes saved (outside the benches) showed a D1 rising edge within 0.3 ns of a D2 falling edge. Q2 turned off and Q3 waited out its dead time, but Q4 turned off at the same moment, CFN fell 0.9 V below PGND, and the Q3 shifter, whose set leg pulls toward PGND, could not flip until Q1 had lifted the flying domain, about 14 ns after the edges. The inductor current ran through Q3's body diode meanwhile, and SW stayed 1.2 V below CFN while CFP rose, which put 3.21 V across Q2. The rest of that window stayed under 2.62 V. The runs of commit a35832e never reached this duty at slow, because their VC had not settled. The fix needs the two commutations ordered, so that a D1 edge waits while a D2 commutation is under way; it is not built yet, and the goal on switch_vds_stress is listed in signoff/pending.
+Q2 above 3.0 V where the phases' edges meet
+   Once the converter runs settled, the slow corner at 200 mA sat at a duty of 0.5, and a signoff sim run of the converter deck there gave 3.21 V of Vds on Q2 at 3.77 us, against the 3.0 V rating. A 0.4 us copy of that deck with the power-stage nodes saved (outside the benches) showed a D1 rising edge within 0.3 ns of a D2 falling edge. Q2 turned off and Q3 waited out its dead time, but Q4 turned off at the same moment, CFN fell 0.9 V below PGND, and the Q3 shifter, whose set leg pulls toward PGND, could not flip until Q1 had lifted the flying domain, about 14 ns after the edges. The inductor current ran through Q3's body diode meanwhile, and SW stayed 1.2 V below CFN while CFP rose, which put 3.21 V across Q2. The rest of that window stayed under 2.62 V. The runs of commit a35832e never reached this duty at slow, because their VC had not settled.
+
+   The fix orders the two commutations in the power stage, so that a rising edge of one phase and a falling edge of the other never put both pairs in their dead time at once. With leading-edge pulses the edges that meet at D = 0.5 are one phase's modulated rising edge and the other phase's falling edge at its clock edge. Each raw D now passes a level latch. A falling edge opens a window on the other phase's latch at once, but reaches the switches only one long delay later (7.1 ns at tt, 1.8 dead times). The window closes two dead-time delays after that, when the incoming switch has been commanded on and has had one delay to turn on. A rising edge that arrives inside the window waits for its end, and one that got through just before has finished its own commutation before the falling edge's begins. A window opens only on a falling edge and closes on its own delay, so the two latches cannot wait on each other. The cost is 5.2 (fast) to 10.9 ns (slow) more on every pulse, the same in both phases, which the voltage loop takes up in VC, and as much less of the minimum off time. Two rising edges together (D1 - D2 = 0.5, which only a balance transient reaches) open no window and are not ordered yet (design review, row 37.2).
+
+   A short pulse had a fault of its own, found in the review of this change. A D1 pulse of a few ns reset Q4 but never reached d1dd, which sets Q1 and Q4, so both stayed off until the next edge. The extended D now changes only once its dead-time chain has caught up with it (a majority gate of the request, the output and d1ddn), so every commutation that starts finishes. A pulse shorter than the refresh window still gives its own falling edge no refresh, and in power-stage decks the Q2 and Q3 latches then flipped at tt and fast (design review, row 37.4). A first try gated the majority on the refresh window's delay instead of d1dd, for a minimum on-time of one window, but the RC delay of a short pulse never charges fully and ends early, so the latches still flipped. A rising edge held by the window starts its pulse late, so each phase's pulse has a dead band near D = 0.5, and the voltage loop crosses it by alternating. In the slow 200 mA run below, Q1 turned on 4 to 8 ns before Q2 turned off in eight of the ten periods of the window, and in the other two it was held until 23 ns after, so Q1's on-time alternated between 258 and 227 ns (read from the switches' Vds). The ripple there went from 1.74 to 3.42 mV pp.
+
+   In signoff sim runs of the converter deck with the change, the largest abs(Vds) at 200 mA was 2.63 V at slow (2.65 V with VIN at 3.3 V), 2.72 V at the slow and hot crossing, and 2.65 V with tt devices at 85 C, 1.08 V and VIN 3.0 V, where the duty also sits near 0.5.
+
+Operating point with the order latches
+   The first whole run with the commutation order failed at tt and 100 mA: the output read +262 mV with 331 mV pp of ripple. A copy of its first run with the modulator and power-stage nodes saved started with both ramps at 0 V, VC at 1.17 V and D1 and D2 high. Its operating point had failed dynamic gmin, true gmin and source stepping, and ngspice had fallen back to a transient operating point, which keeps none of the held nodes. Four more decks of that run did the same (30 mA at tt and slow, the slow balance step, and EN low at slow), and the run was stopped there. The cross-coupled input latches and the majority gates are the only new loops, and with the old power stage the same decks converged by dynamic gmin stepping alone. Holding both windows closed was not enough (four slow decks still fell back), and neither was a nodeset on the latch outputs. benches/settled.inc now also holds the latch outputs (D1 high until the first clock edge, D2 as d2_on says) and both windows, and the initial operating points of all nineteen transient decks then converged by dynamic gmin stepping.
 
 Bench figures hidden by node names
    The first sign-off run printed the converter figures as long tables instead of single values, because the control script's parameter ``vin`` was hidden by the saved node vector of the same name. The control script now names its parameters ``vin_param`` and ``iload_param``.

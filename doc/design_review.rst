@@ -38,8 +38,8 @@ First review
    * - 5
      - At 3.0 V and 200 mA the duty reaches 0.5, so one level shifter switches while the other domain slews.
      - minor
-     - The level shifters are built to switch during a concurrent slew. Once the runs settled (commit 71a1e4e), the slow corner at 200 mA sat at D = 0.5, and where a D1 rising edge met a D2 falling edge the Q3 shifter could not be set while CFN was below PGND: Q2 reached 3.21 V of Vds once in the window. Not fixed yet; the two commutations need an order (design notes).
-     - ``converter`` and ``load_step`` at the slow corner; the goal on ``switch_vds_stress`` is listed in ``signoff/pending``.
+     - The level shifters are built to switch during a concurrent slew. Once the runs settled (commit 71a1e4e), the slow corner at 200 mA sat at D = 0.5, and where a D1 rising edge met a D2 falling edge the Q3 shifter could not be set while CFN was below PGND: Q2 reached 3.21 V of Vds once in the window. The power stage now orders the two commutations, so that a rising edge waits while the other phase's falling commutation is under way (design notes, Q2 above 3.0 V where the phases' edges meet, and row 37).
+     - ``converter`` and ``load_step`` at the slow corner, and the goal on ``switch_vds_stress`` at every corner.
    * - 6
      - Transients started with empty bootstrap reservoirs drive Q1 to Vgs = -3.6 V at the first edge, and Q4 never turns on.
      - minor
@@ -106,7 +106,7 @@ The first circuit was reviewed by rerunning the whole sign-off on a clean clone 
    * - 13
      - A converter transient cost about 48 CPU-seconds per simulated microsecond, and the whole sign-off 706 CPU-minutes, against a CI of 120 minutes that may run on two cores.
      - serious
-     - Duplicate runs removed by the lock. KLU for the transients, merged unit devices, VC started from the measured ramp range, CF presettled at 30 mA, 5 us windows, the code step in a DC bench. After the duty limit and the shifter refresh, with the extracted core, the whole sign-off of commit a35832e took 270.0 CPU-minutes and 44 minutes on 8 cores. Converter runs started from a measured state with 2 us of settling, a faster Type III tail and shorter load steps brought commit 71a1e4e to 213.0 CPU-minutes and 33 minutes (202.0 and 31 minutes in a second run of the same circuits on 300b124): the wall time is met, the CPU time is not (README, cost of the sign-off).
+     - Duplicate runs removed by the lock. KLU for the transients, merged unit devices, VC started from the measured ramp range, CF presettled at 30 mA, 5 us windows, the code step in a DC bench. After the duty limit and the shifter refresh, with the extracted core, the whole sign-off of commit a35832e took 270.0 CPU-minutes and 44 minutes on 8 cores. Converter runs started from a measured state with 2 us of settling, a faster Type III tail and shorter load steps brought commit 71a1e4e to 213.0 CPU-minutes and 33 minutes (202.0 and 31 minutes in a second run of the same circuits on 300b124). With the mismatch row over the ramps and comparators and the commutation order, whole runs of the same circuits took 241.0 CPU-minutes and 35 minutes (32920c4) and 268.2 CPU-minutes and 40 minutes 4 seconds (ac10d88), so the CPU time is not met and the wall time sits at its goal, with about 10 % between two runs of one commit (README, cost of the sign-off).
      - ``.ci/run`` prints the ngspice CPU minutes summed from every run log, and the wall time.
    * - 14
      - Transients stopped with "timestep too small" (tt 30 mA converter at 43.5 us, slow load step at 14.3 us).
@@ -116,8 +116,8 @@ The first circuit was reviewed by rerunning the whole sign-off on a clean clone 
    * - 15
      - Slow corner, 3.0 V, 200 mA: D near 0.48, phases stop alternating, ripple 35.1 mV pp.
      - serious
-     - Fixed by the leading-edge modulator, the duty limit and the refresh of the flying-domain shifters while CF slews (design notes). The whole run of commit a35832e gave 8.79 mV pp at slow, with the output still settling by about 8 mV across the window. With the measured start, commit 71a1e4e gave 1.74 mV pp there.
-     - ``ripple`` at every corner.
+     - Fixed by the leading-edge modulator, the duty limit and the refresh of the flying-domain shifters while CF slews (design notes). The whole run of commit a35832e gave 8.79 mV pp at slow, with the output still settling by about 8 mV across the window. With the measured start, commit 71a1e4e gave 1.74 mV pp there. The ordering of the commutations (row 37) makes phase 1 alternate across a small dead band just under D = 0.5 at slow, which gives 3.53 mV pp there.
+     - ``ripple`` at every corner. The converter bench prints each phase's pulses per clock period and the spread of its on-time over the window, and the project row ``load_step_pulses`` holds every period of both phases to one pulse through the load step at every corner.
    * - 16
      - Systematic CF error at 30 mA of -38 to -44 mV at slow and fast, against a 25 mV budget.
      - serious
@@ -126,7 +126,7 @@ The first circuit was reviewed by rerunning the whole sign-off on a clean clone 
    * - 17
      - Peak Vds of 2.90 V at slow against 3.0 V.
      - minor
-     - The power stage's switches and drivers are unchanged. The peak at slow rose to 3.21 V on the leading-edge modulator and fell to 2.80 V with the duty limit and the shifter refresh (2.59 V at tt, 2.73 V at fast, whole run of commit a35832e). Which edge made the 3.21 V peak was not isolated.
+     - The power stage's switches and drivers are unchanged. The peak at slow rose to 3.21 V on the leading-edge modulator and fell to 2.80 V with the duty limit and the shifter refresh (2.59 V at tt, 2.73 V at fast, whole run of commit a35832e). The 3.21 V peak came from a D1 rising edge that met a D2 falling edge, and the ordering of the two commutations removed it (row 37): the whole run of commit ac10d88 read 2.60 V at tt, 2.63 V at slow and 2.71 V at fast, and make crossings on the same circuits read at most 2.72 V (slow and hot).
      - ``switch_vds_stress`` and its goal.
    * - 18
      - The EN-low operating point converged only through ngspice's transient fallback.
@@ -182,8 +182,8 @@ The move from trailing-edge to leading-edge pulses was written up and read by a 
    * - 25
      - Slope mismatch of the two ramps (up to 4.8 % over a few seeds, mostly the new NMOS mirror) gives a pulse-width difference of 17 to 23 ns rms, about 5 to 10 mV sigma of CF error, and neither the balance budget nor the mismatch row includes it.
      - minor
-     - Not fixed yet. A project mismatch row over both ramps is the next step.
-     - Listed in ``signoff/pending`` as ``ramp_mismatch``.
+     - The project row ``vcf_error_mismatch_loop`` judges the whole untrimmed CF error under one mismatch draw of the core, both ramps and both comparators: the pulse-width difference of the two phases at a common threshold, times the ramp slope, is the VTH1 - VTH2 that the loop must hold, and the core's DC curve turns it into a CF voltage. With the comparators in, the pulse difference has a sigma of 31 to 41 ns, larger than the estimate above.
+     - ``ramp_mismatch``, 30 samples at tt, slow and fast.
 
 Review of the duty limit and the shifter refresh
 ------------------------------------------------
@@ -234,3 +234,94 @@ The blanking pulse and the refresh window of the flying-domain shifters were rea
      - minor
      - None.
      - ``vcf_error`` and the efficiency rows.
+
+Review of the landed converter
+------------------------------
+
+The converter as it first met every binding row at three corners was reviewed with a whole ``.ci/run`` on a clean clone, a reading of the cells and benches, and short decks at the cases below, some at operating points inside the specification's ranges that no corner visits. The review asked for every mode around steady switching to be safe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - EN gates only the set side of the shifters, and the resets come only from falling D edges. At tt, 3.3 V and 100 mA with CLK stopped low and then EN low, the gates, the inductor current and VOUT did not change.
+     - serious
+     - Not fixed yet. A level-driven disable is needed, with VC held at the zero-duty end while EN is low.
+     - Nothing yet. Listed in ``signoff/pending`` as ``enable_stop``.
+   * - 34
+     - With no clock edge both ramps fall to 0 V, both comparators stay high and the blanking never starts, so both phases run at 100 % duty. In the same case the inductor current rose from 0.11 to 0.79 A and VOUT passed 1.27 V, rising about 70 mV/us.
+     - serious
+     - Not fixed yet. A clock-independent maximum on-time or a missing-clock detector must end both pulses within a period.
+     - Nothing yet. ``clock_loss`` in ``signoff/pending``.
+   * - 35
+     - The shifters' cascode gate is the Q4 reservoir, which starts empty, so the latches come up in any state. At tt with EN low, CF, COUT and both reservoirs empty, VIN rising to 3.6 V in 100 us and CLK low, Q1 and Q2 came up on and VOUT peaked at 2.87 V.
+     - serious
+     - Not fixed yet. The cascodes and the latches' power-on state must come from a rail that exists with VIN.
+     - Nothing yet. ``power_up`` in ``signoff/pending``.
+   * - 36
+     - Nothing holds VC while the loop is open, so it winds up with EN low, and on release both phases run at the 90 % blanking limit for an estimated 4 to 6 us (0.3 to 0.4 V of overshoot, an estimate from the slew rates of row 34, not simulated).
+     - serious
+     - Not fixed yet. A soft start and VC held with EN low.
+     - Nothing yet. ``release`` in ``signoff/pending``.
+   * - 37
+     - The edge collision at D = 0.5 is not confined to the slow corner. At an operating point that no corner visits, with devices other than slow, the converter settled near D = 0.5 and Q2 passed 2.9 V four times in its window, peaking at 3.147 V.
+     - serious
+     - The power stage now orders the two commutations: a falling edge opens a window on the other phase's latch and reaches the switches one long delay later, so a rising edge either finishes before it or waits for the window's end (design notes, Q2 above 3.0 V where the phases' edges meet). A reviewer with no part in the change read it first (below).
+     - The goal on ``switch_vds_stress`` at every corner, and ``switch_vds_slow_hot``.
+   * - 38
+     - Code 111 puts VCF at 64/114 VIN, 2.02 V at 3.6 V. At ss, 1.08 V, -20 C, VIN 3.6 V and 200 mA, in a 2.5 us window, Q2 peaked at 2.997 V and Q3's Vgs at 2.57 V, and the stress rows run at code 000 only.
+     - serious
+     - Not fixed yet. A converter row at code 111, or the usable codes limited at high VIN.
+     - Nothing yet. ``top_code_stress`` in ``signoff/pending``.
+   * - 39
+     - ``scripts/crossings.py`` judges the crossing figures against the rows with its own code, where ``signoff sim`` already judges every row at a given corner.
+     - minor
+     - Not changed yet. ``make crossings`` is to call ``signoff sim`` on a crossing configuration outside ``signoff/`` and build its record from signoff's own tables.
+     - ``crossings_judge`` in ``signoff/pending``.
+
+Review of the commutation order
+-------------------------------
+
+The ordering stage (row 37) was read by a reviewer who had no part in it, before the converter runs were settled. The reviewer ran 241 decks of the power stage alone (its package, CF and inductor, VOUT held at 1.2 V, D1 and D2 from sources through 1 kOhm) at slow, tt and fast, 3.0 to 3.6 V and 100 to 200 mA, and one converter deck at tt, 3.3 V and 200 mA, and read the first converter runs at slow. The change removed the case it was built for: every D1 rise from 12 ns before to 30 ns after a D2 falling edge kept Q2 at or under 2.64 V at slow, where the earlier stage reached 3.07 V, and the mirror case was clean. The findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37.1
+     - A rising edge that comes 0.49 ns or more after the other phase's falling edge is held until that window closes (23.1 ns at slow, 14.9 ns at tt, 10.8 ns at fast), so duties just under 0.5 cannot be made. At slow and 200 mA the voltage loop crosses the gap by alternating, and the ripple went from 1.74 to 3.42 mV pp.
+     - minor
+     - Accepted and described in the design notes. Letting the fixed edge wait instead of the modulated one would narrow the gap to the commutation itself.
+     - ``ripple`` and ``regulation`` at slow, and the on-time spread that the converter bench prints for each phase (phase 1 236.3 to 269.1 ns and phase 2 260.9 to 276.3 ns at slow and 200 mA, a signoff sim run of the schematic).
+   * - 37.2
+     - Two rising edges together (D1 - D2 = 0.5) open no window. At slow, 200 mA and 3.0 V a D1 rise 1.5 to 6 ns after a D2 rise left all four switches off for 6.3 to 7.4 ns, and Q2 reached 3.03 V. The same case gave 3.07 V (tt), 3.09 V (fast), 3.21 V at tt and 3.3 V with 100 mA, 3.40 V at fast and 3.6 V with 100 mA, and 3.69 V at 3.6 V and 200 mA. The stage before the change gave the same. The DDA clamp allows a duty difference of about 0.67, so a 200 mV balance step can pass through this case.
+     - serious
+     - Not fixed yet. Each phase needs a window on both of its edges, and since two rising edges can then arrive together, the two latches must become an arbiter (a mutual-exclusion element) that passes one commutation at a time.
+     - Nothing yet: ``balance_step`` records no switch stress. Listed in ``signoff/pending`` as ``commutation_order_rising``.
+   * - 37.3
+     - A D1 pulse of 1 to 6 ns at slow (0.5 to 5 ns at tt, 0.5 to 3 ns at fast) reset Q4, but set1 and set4 wait for d1dd, which such a pulse never reaches, so Q1 and Q4 stayed off until the next edge with CFN below -0.3 V for 95 ns. The stage before the change did the same.
+     - serious
+     - d1e and d2e now change only once their dead-time chain has caught up (a majority gate of the request, the output and d1ddn or d2ddn), so every commutation that starts finishes. In decks of the same kind, 1 to 8 ns D1 pulses at slow, tt and fast then turned Q1 on and Q4 back on every time.
+     - Block decks only. No bench of the sign-off makes such a pulse.
+   * - 37.4
+     - After a D1 pulse shorter than the refresh window, its falling edge gets no refresh, and the Q2 and Q3 latches can flip in the slew (review row 28). With the majority gate of 37.3, 1 to 6 ns D1 pulses at tt and 1 to 3 ns at fast still turned Q3 off and Q2 on with D2 low, until the next D2 edge. Gating the majority on the window's own delay did not remove them (1 to 20 ns pulses at tt and 8 to 20 ns gaps at fast still flipped), because the RC delay of a short pulse never charges fully and so ends early.
+     - serious
+     - Not fixed yet. Each edge needs a retriggerable one-shot for its refresh window.
+     - Nothing yet. Listed in ``signoff/pending`` as ``short_pulse_refresh``.
+   * - 37.5
+     - The comments gave the long delay as about 5 ns and twice the dead time. It measured 7.1 ns at tt (1.8 dead times), and each pulse grows by 10.9 (slow), 7.1 (tt) and 5.2 ns (fast). The minimum off time then leaves Q4 on for 36.8 ns at slow instead of 48.1 ns, about 1.5 refresh time constants of its reservoir instead of 2.
+     - minor
+     - Comments corrected. The extra reservoir droop is estimated at a few mV.
+     - ``balance_recovery`` at every corner.
+

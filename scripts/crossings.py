@@ -28,6 +28,7 @@ BENCHES = [
     ("noise", ("error_amp",), {}),
     ("balance_offset", ("balance_core", "vt_string"), {}),
     ("cmfb_loop", ("balance_core", "vt_string"), {}),
+    ("ramp_mismatch", ("balance_core", "ramp", "pwm_comparator"), {}),
 ]
 
 UNITS = {"_mvpp": "mV", "_mv": "mV", "_uvrms": "uV", "_us": "us", "_deg": "deg", "_pct": "%",
@@ -444,8 +445,9 @@ def render(record, corners):
                     f"{c['params']['vin']:.1f}"] for c in corners])
     text += [
         "",
-        "The power stage, the ramps and the PWM comparators act only inside the converter, so their",
-        "shortest testbench is the converter at 200 mA. Each block is run by these testbenches:",
+        "The power stage acts only inside the converter, so its shortest testbench is the converter at",
+        "200 mA. The ramps and the PWM comparators run there and, with the balance core, in ramp_mismatch.",
+        "Each block is run by these testbenches:",
         "",
     ]
     text += table(["Testbench", "Blocks", "Set by the run"],
@@ -454,10 +456,10 @@ def render(record, corners):
     text += [
         "",
         "The load step, the balance step and the converter at 30 and 100 mA are not run here.",
-        "The mismatch rows (ea_offset_mismatch, vcf_error_mismatch) bound the spread of 30 samples, and",
-        "we run no samples here, so their figure below is the offset without mismatch. Meeting the limit",
-        "is then necessary but not sufficient. enable_low runs at VIN 3.6 V, the operating point of its",
-        "rows, at every crossing.",
+        "The mismatch rows (ea_offset_mismatch, vcf_error_mismatch, vcf_error_mismatch_loop) bound the",
+        "spread of 30 samples, and we run no samples here, so their figure below is the offset without",
+        "mismatch. Meeting the limit is then necessary but not sufficient. enable_low runs at VIN 3.6 V,",
+        "the operating point of its rows, at every crossing.",
         "",
         "Runs",
         "----",

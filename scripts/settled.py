@@ -42,7 +42,11 @@ def power_stage():
                "xsq2.p": "(vcf0*(1-d2_on))", "lq2": "(vcf0*d2_on)",
                "xsq3.p": "(vcf0*d2_on)", "lq3": "(vcf0*(1-d2_on))"}
     held = {"vres1": "(vin-vcf0)", "vres4": "vcf0", "g1": "vin", "g2": "vcf0", "g3": "0", "g4": "0"}
-    return {f"xstage.{name}": value for name, value in (latches | held).items()}
+    # Commutation order: D1 still runs until the first clock edge, 5 ns in, and D2 as d2_on says; both
+    # windows are closed. Without these, the operating point of five of the nineteen transient decks
+    # failed gmin and source stepping and fell back to a transient one, which drops every held node.
+    order = {"d1l": "vdd", "d1e": "vdd", "d2l": "(vdd*d2_on)", "d2e": "(vdd*d2_on)", "win1": "0", "win2": "0"}
+    return {f"xstage.{name}": value for name, value in (latches | held | order).items()}
 
 
 def error_amp():

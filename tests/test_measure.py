@@ -109,6 +109,7 @@ def test_load_step_figures_from_a_known_waveform(tmp_path, capsys):
     after = np.clip(time - event, 0, None)
     vout = 1.2 - 0.05 * (after / 2e-6) * np.exp(1 - after / 2e-6)
     write(tmp_path / "load_step.txt", time, vout, iload)
+    write_phases(tmp_path, 45e-6)
     assert post.main(["load_step", "--folder", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["undershoot_mv"]) == pytest.approx(50, rel=0.01)
@@ -118,6 +119,7 @@ def test_load_step_figures_from_a_known_waveform(tmp_path, capsys):
 
 def test_load_step_without_a_step_fails(tmp_path):
     time = np.linspace(0, 45e-6, 4501)
+    write_phases(tmp_path, 45e-6)
     write(tmp_path / "load_step.txt", time, np.full_like(time, 1.2), np.full_like(time, 0.03))
     assert post.main(["load_step", "--folder", str(tmp_path)]) == 1
 
@@ -150,6 +152,7 @@ def test_converter_stress_takes_each_peak_and_the_worst_switch(tmp_path, capsys,
     # An early spike outside the window must not count
     columns[0][10] = 5.0
     write(tmp_path / "stress.txt", time, *columns)
+    write_phases(tmp_path, 30e-6)
     assert post.main(["converter", "--folder", str(tmp_path)]) == 0
     printed = {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
     assert printed["switch_vds_peak_v"] == pytest.approx(2.9)
@@ -164,3 +167,92 @@ def test_converter_stress_needs_all_eight_columns(tmp_path):
     time = np.linspace(0, 30e-6, 301)
     write(tmp_path / "stress.txt", time, *[np.ones_like(time)] * 6)
     assert post.main(["converter", "--folder", str(tmp_path)]) == 1
+
+
+PERIOD = 500e-9
+FIRST_EDGE = 5e-9  # the benches' first rising clock edge
+
+
+def phase_waveforms(stop, vctl=1.2, d1_rises=None, d2_rises=None, d1_extra=(), step=0.5e-9):
+    """Clock, d1e and d2e of a converter: each pulse rises at the given fraction of its phase's period and
+    ends 5 ns after the phase's clock edge (rising for phase 1, falling for phase 2). A rise of None leaves
+    that period without a pulse; d1_extra adds (start, stop) pulses to phase 1."""
+    time = np.arange(0, stop + step / 2, step)
+    clk = np.where(((time - FIRST_EDGE) % PERIOD < PERIOD / 2) & (time >= FIRST_EDGE), vctl, 0.0)
+    periods = int(stop / PERIOD)
+    phases = []
+    for offset, rises in ((FIRST_EDGE, d1_rises), (FIRST_EDGE + PERIOD / 2, d2_rises)):
+        rises = rises or [0.6] * periods
+        command = np.zeros_like(time)
+        for index, fraction in enumerate(rises):
+            if fraction is None:
+                continue
+            start = offset + (index + fraction) * PERIOD
+            command[(time >= start) & (time < offset + (index + 1) * PERIOD + 5e-9)] = vctl
+        phases.append(command)
+    for start, end in d1_extra:
+        phases[0][(time >= start) & (time < end)] = vctl
+    return time, phases[0], phases[1], clk, np.full_like(time, vctl)
+
+
+def write_phases(folder, stop, **kwargs):
+    time, d1, d2, clk, vctl = phase_waveforms(stop, **kwargs)
+    write(folder / "phases.txt", time, d1, d2, clk, vctl)
+
+
+def test_on_times_alternating_and_steady(tmp_path):
+    # phase 1 alternates 0.516 and 0.454 of a period in both orders; phase 2 stays at 0.4
+    alternating = [0.484 if index % 2 else 0.546 for index in range(20)]
+    write_phases(tmp_path, 10e-6, vctl=1.08, d1_rises=alternating, d2_rises=[0.6] * 20)
+    figures = post.phases(tmp_path, 2e-6, on_time=True)
+    assert figures["d1_on_min_ns"] == pytest.approx(0.454 * 500 + 5, abs=1)
+    assert figures["d1_on_max_ns"] == pytest.approx(0.516 * 500 + 5, abs=1)
+    assert figures["d1_on_spread_ns"] == pytest.approx(31, abs=1)
+    assert figures["d2_on_min_ns"] == pytest.approx(205, abs=1)
+    assert figures["d2_on_spread_ns"] == pytest.approx(0, abs=1)
+    assert figures["pulse_faults"] == 0
+
+
+def test_pulses_are_counted_in_each_phase_own_periods(tmp_path):
+    # Rises early in the period, one of them late: one pulse in every period of the right clock edges,
+    # but a missed and a doubled pulse if phase 1 were counted between falling edges.
+    rises = [0.3] * 20
+    rises[8] = 0.55
+    write_phases(tmp_path, 10e-6, d1_rises=rises, d2_rises=rises)
+    figures = post.phases(tmp_path, 0.0, on_time=True)
+    assert figures["d1_periods"] == 19
+    assert figures["pulse_faults"] == 0
+
+
+def test_a_missed_and_a_doubled_pulse(tmp_path):
+    rises = [0.6] * 20
+    rises[6] = None
+    extra = [(FIRST_EDGE + 12.2 * PERIOD, FIRST_EDGE + 12.3 * PERIOD)]
+    write_phases(tmp_path, 10e-6, d1_rises=rises, d1_extra=extra)
+    figures = post.phases(tmp_path, 0.0, on_time=False)
+    assert figures["d1_missed_pulses"] == 1
+    assert figures["d1_doubled_pulses"] == 1
+    assert figures["d2_missed_pulses"] == 0
+    assert figures["d2_doubled_pulses"] == 0
+    assert figures["pulse_faults"] == 2
+
+
+def test_on_times_need_two_whole_pulses(tmp_path):
+    write_phases(tmp_path, 10e-6, d1_rises=[None] * 19 + [0.6])
+    with pytest.raises(measure.MeasureError):
+        post.phases(tmp_path, 2e-6, on_time=True)
+
+
+def test_converter_without_phases_fails(tmp_path):
+    time = np.linspace(0, 30e-6, 301)
+    write(tmp_path / "stress.txt", time, *[np.ones_like(time)] * 8)
+    assert post.main(["converter", "--folder", str(tmp_path)]) == 1
+    (tmp_path / "phases.txt").write_text("0 1.2 0 0 0 1.2\n")
+    assert post.main(["converter", "--folder", str(tmp_path)]) == 1
+
+
+def test_crossings_interpolate_and_keep_their_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert measure.crossings(time, value, 0.25, True) == pytest.approx([0.25])
+    assert measure.crossings(time, value, 0.25, False) == pytest.approx([2.75])

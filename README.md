@@ -34,47 +34,52 @@ Q1 (VIN to CFP) and Q4 (CFN to PGND) follow D1, Q2 (CFP to SW) and Q3 (SW to CFN
 
 The pulses are leading-edge modulated. Each ramp is reset to its top (about 0.44 V) at its clock edge and falls by about 0.3 V over the period, and each pulse runs from the point where its ramp falls below its threshold to the next clock edge. With pulses that end at the clock edge the balance loop keeps its sign down to light load. With the first, trailing-edge modulator it did not below about 50 mA, which left CF up to 105 mV low at 30 mA (see `doc/design_notes.rst`).
 
+Where the phases' edges meet (D near 0.5) the power stage orders the two commutations, so that one phase's rising edge and the other's falling edge never put both switch pairs in their dead time at once. Two rising edges together (D1 - D2 = 0.5, only in balance transients) are not ordered yet and are listed in `signoff/pending`. A falling edge holds the other phase's input latch from the edge until its incoming switch is on, and reaches the switches one long delay (about 7 ns at tt) after it closes that latch. A rising edge that arrives inside the window waits for its end, which makes a small dead band in each phase's duty just under 0.5. Every commutation that starts also finishes, so a pulse of a few ns cannot leave both switches of a pair off (design notes, Q2 above 3.0 V where the phases' edges meet).
+
 ![Balance core layout](doc/balance_core_layout.png)
 
 The balance core is drawn (`make core`) and every bench simulates its extracted netlist. Its own configuration, `signoff/balance_core.toml`, holds the layout to the kit's KLayout DRC deck and to LVS and judges the core's balance error under mismatch on the extracted netlist.
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone of commit 71a1e4e, with an empty HOME. It runs pytest, then `signoff run` on `signoff/hamfly.toml` and on `signoff/balance_core.toml`. The first ended SIGNOFF OPEN: every binding row was met at tt, slow and fast, and what failed is listed in `signoff/pending` (the model, the code selection logic, and the goal on peak Vds at slow, below). The second ended SIGNOFF PASS. Every converter bench simulates the schematic of the power stage, the error amplifier, the ramps, the comparators and the Vt string, with the balance core's extracted layout (`make netlist`). Nothing comes from a model yet.
+The figures below come from one whole `.ci/run` on a clean clone of commit ac10d88, with an empty HOME; that commit was lost with its machine before it landed, and the commit that brings this text holds the same sources. It runs pytest, then `signoff run` on `signoff/hamfly.toml` and on `signoff/balance_core.toml`. The first ended SIGNOFF OPEN: every binding row was met at tt, slow and fast, and what failed is listed in `signoff/pending` (the model and the code selection logic, which are not built yet). The second ended SIGNOFF PASS. Every converter bench simulates the schematic of the power stage, the error amplifier, the ramps, the comparators and the Vt string, with the balance core's extracted layout (`make netlist`). Nothing comes from a model yet.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Output error at 100 mA, 3.3 V (regulation_tt) | +-12 mV | +0.86 mV | | |
-| Output error at 30 mA (regulation) | +-24 mV | +1.19 mV | +1.89 mV | +1.41 mV |
-| Output error at 200 mA (regulation) | +-24 mV | +1.46 mV | -2.88 mV | +1.26 mV |
-| Output ripple at 200 mA | 10 mV pp | 1.36 mV | 1.74 mV | 0.95 mV |
-| CF error at 30 mA, code 000 (vcf_error) | +-100 mV | +1.16 mV | +1.56 mV | -0.64 mV |
-| CF drift across the 5 us window at 30 mA | printed | +0.74 mV | -0.10 mV | 0.00 mV |
-| CF error from mismatch, 3 sigma of 30 samples | +-100 mV | -40.9 to +37.4 mV | -39.2 to +35.4 mV | -44.7 to +40.9 mV |
-| Worst sum of the systematic and the 3-sigma CF error | +-100 mV | -39.7 mV | -37.6 mV | -45.4 mV |
-| CF recovery from 200 mV at 100 mA (balance_recovery) | 20 us | 6.88 us | 6.08 us | 9.58 us |
-| Efficiency at 100 mA, 3.3 V | 75 % | 86.5 % | 84.7 % | 86.2 % |
-| Load step 30 to 200 mA, undershoot | 60 mV | 23.3 mV | 15.1 mV | 24.6 mV |
-| Load step 30 to 200 mA, 1 % settling | 20 us | 7.53 us | 5.26 us | 7.55 us |
+| Output error at 100 mA, 3.3 V (regulation_tt) | +-12 mV | +1.10 mV | | |
+| Output error at 30 mA (regulation) | +-24 mV | +1.57 mV | +1.30 mV | +1.53 mV |
+| Output error at 200 mA (regulation) | +-24 mV | +2.55 mV | -5.87 mV | +1.51 mV |
+| Output ripple at 200 mA | 10 mV pp | 1.43 mV | 3.53 mV | 2.03 mV |
+| CF error at 30 mA, code 000 (vcf_error) | +-100 mV | +1.13 mV | +1.86 mV | -0.79 mV |
+| CF drift across the 5 us window at 30 mA | printed | +0.55 mV | +0.29 mV | -0.12 mV |
+| CF error from the core's mismatch, 3 sigma of 30 samples (vcf_error_mismatch) | +-100 mV | -40.9 to +37.4 mV | -39.2 to +35.4 mV | -44.7 to +40.9 mV |
+| CF error from the mismatch of the core, both ramps and both comparators, 3 sigma of 30 samples (vcf_error_mismatch_loop) | +-100 mV | -49.2 to +45.9 mV | -45.6 to +42.1 mV | -64.9 to +61.1 mV |
+| Worst sum of the systematic and the 3-sigma CF error, with the ramps and comparators | +-100 mV | -48.1 mV | +43.9 mV | -65.7 mV |
+| CF recovery from 200 mV at 100 mA (balance_recovery) | 20 us | 6.81 us | 6.38 us | 9.63 us |
+| Efficiency at 100 mA, 3.3 V | 75 % | 85.8 % | 84.9 % | 85.7 % |
+| Load step 30 to 200 mA, undershoot | 60 mV | 24.1 mV | 16.8 mV | 24.0 mV |
+| Load step 30 to 200 mA, 1 % settling | 20 us | 8.03 us | 5.85 us | 7.39 us |
+| Load step, clock periods of either phase with a missed or doubled pulse (load_step_pulses) | 0 | 0 of 39 | 0 of 39 | 0 of 39 |
 | CMFB phase margin, loaded by both comparators | 50 deg | 58.8 deg | 78.1 deg | 55.5 deg |
 | Error amplifier loop phase margin | 45 deg | 105.4 deg | 118.2 deg | 90.9 deg |
 | Output noise, 10 Hz to 100 kHz (estimate from .noise) | 60 uVrms | 26.0 uVrms | 24.0 uVrms | not bounded |
-| Control current at 100 mA, 3.3 V | 1 mA | 0.304 mA | | |
+| Control current at 100 mA, 3.3 V | 1 mA | 0.305 mA | | |
 | Error amplifier offset at the output, 3 sigma of 30 samples | +-24 mV | -5.9 to +7.9 mV | -6.0 to +7.7 mV | -5.7 to +8.1 mV |
-| Largest abs(Vds) of the switches, 200 mA | 3.0 V | 2.59 V | **3.21 V, not met** | 2.71 V |
-| Largest abs(Vgs) of the switches, 200 mA | 3.0 V | 2.13 V | 1.76 V | 2.33 V |
+| Largest abs(Vds) of the switches, 200 mA | 3.0 V | 2.60 V | 2.63 V | 2.71 V |
+| Largest abs(Vgs) of the switches, 200 mA | 3.0 V | 2.14 V | 1.88 V | 2.33 V |
+| Each phase's on-time over the 5 us window at 200 mA, phase 1 / phase 2 | printed | 221.6 to 226.4 / 221.6 to 230.6 ns | 236.3 to 269.1 / 260.9 to 276.3 ns | 202.2 to 206.4 / 199.5 to 201.8 ns |
 | CF set-point error at code 100 (vcf_code_step, DC) | +-50 mV | +3.82 mV | | |
 | Largest abs(Vds) with EN low, VIN 3.6 V (Q1 to Q4) | 3.0 V | 2.23 V | 2.30 V | 2.13 V |
 
-The slow and hot crossing (ss devices, wcs passives, 1.08 V, 85 C, VIN 3.0 V), where CF once ran away, is now a set of project rows at 200 mA in the same run: output error +6.16 mV, CF error -1.26 mV, ripple 2.95 mV pp and peak Vds 2.74 V, all met.
+The slow and hot crossing (ss devices, wcs passives, 1.08 V, 85 C, VIN 3.0 V), where CF once ran away, is a set of project rows at 200 mA in the same run: output error +3.06 mV, CF error -0.96 mV, ripple 1.84 mV pp and peak Vds 2.72 V, all met.
 
-The peak Vds of 3.21 V at slow and 200 mA is a single event in the 5 us window, where a D1 rising edge met a D2 falling edge: the settled duty there is 0.5, and the power stage does not yet order the two commutations (design notes, Q2 above 3.0 V where the phases' edges meet). The rest of that window stayed under 2.62 V in a signoff sim run of the same deck. It is listed in `signoff/pending`.
+The peak Vds at slow and 200 mA read 3.21 V in the whole run of commit 71a1e4e: the settled duty there is 0.5, and a D1 rising edge met a D2 falling edge, so both switch pairs were in their dead time at once. The power stage now orders the two commutations (design notes, Q2 above 3.0 V where the phases' edges meet), and the peak there is 2.63 V. The order costs a small dead band in each phase's duty just under 0.5, which the voltage loop crosses at slow and 200 mA by alternating phase 1's on-time between about 236 and 269 ns: the ripple there went from 1.74 to 3.53 mV pp, still inside 10 mV. The converter bench prints each phase's shortest and longest on-time over its window and counts its pulses in every clock period; the load step counts them over the whole run, at every corner none is missed or doubled.
 
-Since commit a35832e every converter run starts from a state that a two-period first run measures, and settles for 2 us before its 5 us window (design notes, Converter runs that had not settled). The runs of a35832e had not settled: at slow its figures carried an output still falling from a 21 mV rise (+15.5 mV read at 200 mA, -2.9 mV now) and a ripple of 8.79 mV pp that was mostly that drift (1.74 mV now). The Type III network's C1 went from 76 to 42 pF, which took the worst load-step settling from 12.0 to 7.55 us. The balance step now runs 15 us, long enough for its final value at fast, and its recovery there reads 9.58 us where the 12 us run of a35832e read 7.31 us. The mismatch figures moved with the sample draws, since the cells hold four devices fewer.
+Since commit a35832e every converter run starts from a state that a two-period first run measures, and settles for 2 us before its 5 us window (design notes, Converter runs that had not settled). The runs of a35832e had not settled: at slow its figures carried an output still falling from a 21 mV rise (+15.5 mV read at 200 mA) and a ripple of 8.79 mV pp that was mostly that drift (1.74 mV on 71a1e4e). The Type III network's C1 went from 76 to 42 pF, which took the worst load-step settling from 12.0 to 7.55 us. The balance step runs 15 us, long enough for its final value at fast. The mismatch figures moved with the sample draws, since the cells hold four devices fewer.
 
 The balance core's own configuration judged DRC (zero errors), LVS (match), the capacitance extraction and its balance error under mismatch on the extracted netlist: -51.7 to +49.8 mV (tt), -50.2 to +48.0 mV (slow) and -54.2 to +51.9 mV (fast), 3 sigma of 30 samples against +-100 mV. Its planted layout slip was caught. The drawn core takes 0.532 mm2.
 
-The balance figures with the core's schematic next to its extracted layout, from `signoff sim ... --schematic` runs of the same benches on commit a35832e after its CI run (not rerun on 71a1e4e):
+The balance figures with the core's schematic next to its extracted layout, from `signoff sim ... --schematic` runs of the same benches on commit a35832e after its CI run (not rerun since):
 
 | Figure | Netlist | tt | slow | fast |
 |---|---|---|---|---|
@@ -89,13 +94,13 @@ The balance figures with the core's schematic next to its extracted layout, from
 
 The DDA gain at fast stays below the plan's 20 to 40. The CF error and the balance recovery at fast are met with it.
 
-`make crossings` ran each block's shortest bench on the schematic of commit a35832e at four crossings of the specification's ranges (slow and hot, fast and hot at low supply, and each device corner with the other's passives), outside CI. Every run completed and met every row. The worst figures were 9.46 mV pp of ripple and -11.9 mV of output error (ff devices with wcs passives) and 2.96 V of peak Vds (ff, 1.08 V, 85 C, VIN 3.0 V). The record is `doc/crossings.rst`. Those runs used the start of a35832e, whose converter runs had not settled, and were not repeated on 71a1e4e.
+`make crossings` ran each block's shortest bench on the schematic of commit 0e9eb8f (the circuits of ac10d88; both were lost before they landed, and the commit that brings this text holds the same circuits) at four crossings of the specification's ranges (slow and hot, fast and hot at low supply, and each device corner with the other's passives), outside CI. Every run completed and met every row. The worst figures were 5.04 mV pp of ripple and +8.52 mV of output error (ss devices with bcs passives, 1.08 V, -20 C, VIN 3.0 V), +8.76 mV of CF error (ff devices with wcs passives, 1.32 V, 85 C, VIN 3.6 V) and 2.72 V of peak Vds (slow and hot). The ripple there misses the 5 mV stretch goal, which is not binding. On a35832e, before the commutations were ordered and the runs settled, the worst peak Vds was 2.96 V (ff, 1.08 V, 85 C, VIN 3.0 V). The record is `doc/crossings.rst`; its judgement of each figure against its row is made by the project's script and not by `signoff`, which is an open item.
 
-Open, and listed in `signoff/pending`: the behavioural model, the code selection logic with its flow, CF precharge, the remaining planted faults and the datasheet, the ordering of the two commutations where the phases' edges meet, the EN-low reservoir path, a mismatch row over the two ramps, and the cost of the sign-off below.
+Open, and listed in `signoff/pending`: the behavioural model, the code selection logic with its flow, CF precharge, the remaining planted faults and the datasheet; the safe modes around steady switching (a disable that does not wait for a D edge, clock loss, power-up, release, the EN-low reservoir path and the stress at the top code); two rising edges together, which the commutation order does not handle yet, and the refresh after a very short pulse; the crossings' judgement through `signoff`; and the cost of the sign-off below.
 
 ### Cost of the sign-off
 
-That run took 213.0 CPU-minutes of ngspice over 298 runs, and `make test` took 33 minutes 0 seconds on 8 cores. The wall time is inside the 40 minute goal; the CPU time is over the 200 CPU-minute goal, and is listed in `signoff/pending`. The ten converter runs cost 7.2 to 10.7 minutes each (93.1 in all), the three load steps 19.2 to 21.2 (61.1), the three balance steps 15.8 to 17.2 (49.1), and everything else 9.7. Each transient simulates a two-period first run (1 us) and then 7 us (converter), 20 us (load step) or 15 us (balance step); the first run costs 60 to 98 CPU-seconds and each later microsecond about 60 to 65, because a period holds at least 2083 points at the 0.24 ns maximum step and about 1200 more in its edge events. The whole runs so far took 706 CPU-minutes (first circuit), 221, 270 (after the duty limit and the shifter refresh) and now 213. A second whole `.ci/run` on a clean clone of commit 300b124, which changed only comments, documents and an unused control parameter, gave the same figures in every row, 202.0 CPU-minutes and 31 minutes 10 seconds, so the CPU time of one commit varies by about 5 % from run to run. `.ci/run` prints both figures at its end, the CPU time summed from the `rusage` lines of every run log by `scripts/ngspice_cost.py`.
+That run took 268.2 CPU-minutes of ngspice over 388 runs, and `make test` took 40 minutes 4 seconds on 8 cores. Both are over their goals (200 CPU-minutes and 40 minutes), and the cost is listed in `signoff/pending`. The ten converter runs cost 8.4 to 12.4 minutes each (109.8 in all), the three load steps 23.8 to 26.6 (76.9), the three balance steps 18.9 to 21.2 (61.1), the 90 samples of `ramp_mismatch` 10.5, and everything else 10.0. The whole run just before it, of commit 32920c4 (also lost before it landed), had the same circuits and gave the same figure in every row, but took 241.0 CPU-minutes and 35 minutes 7 seconds: its converter runs cost 100.5, its load steps 66.2 and its balance steps 55.1, although the balance step's deck is the same in both. The CPU time of one deck thus moves by about 10 % with the load of the machine; a converter run at slow and 200 mA took 6.6 CPU-minutes with four other runs beside it and 10.4 in the whole run. Against commit 71a1e4e (213.0 CPU-minutes, 33 minutes) the new mismatch row over the ramps and comparators adds about 10 CPU-minutes, and the transients cost more since the power stage's commutation order came in (93.1 to 100.5 CPU-minutes for the converter runs and 49.1 to 55.1 for the balance steps, from the run of 71a1e4e to that of 32920c4), by a part that the load of the machine blurs. Each transient simulates a two-period first run (1 us) and then 7 us (converter), 20 us (load step) or 15 us (balance step), and a period holds at least 2083 points at the 0.24 ns maximum step and about 1200 more in its edge events. The whole runs so far took 706 CPU-minutes (first circuit), 221, 270 (after the duty limit and the shifter refresh), 213 and 202 (71a1e4e and 300b124, the same circuits), 241 and now 268. `.ci/run` prints both figures at its end, the CPU time summed from the `rusage` lines of every run log by `scripts/ngspice_cost.py`.
 
 ## Pins
 
