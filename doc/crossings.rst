@@ -97,7 +97,7 @@ the operating point of its rows, at every crossing.
 Runs
 ----
 
-The circuits are those of commit 0e9eb8f, which was lost with its machine before it landed; the commit that brings this record holds the same circuits.
+The runs were made on commit 0e9eb8f, which was lost with its machine before it landed; commit 3b86cbe holds the same circuits.
 The work tree had no uncommitted changes under cells or benches.
 
 The whole run took 15.3 min of wall time with 3 runs at once, and 35.3 min of ngspice CPU time over 32 runs that printed their cost.

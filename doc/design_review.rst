@@ -106,7 +106,7 @@ The first circuit was reviewed by rerunning the whole sign-off on a clean clone 
    * - 13
      - A converter transient cost about 48 CPU-seconds per simulated microsecond, and the whole sign-off 706 CPU-minutes, against a CI of 120 minutes that may run on two cores.
      - serious
-     - Duplicate runs removed by the lock. KLU for the transients, merged unit devices, VC started from the measured ramp range, CF presettled at 30 mA, 5 us windows, the code step in a DC bench. After the duty limit and the shifter refresh, with the extracted core, the whole sign-off of commit a35832e took 270.0 CPU-minutes and 44 minutes on 8 cores. Converter runs started from a measured state with 2 us of settling, a faster Type III tail and shorter load steps brought commit 71a1e4e to 213.0 CPU-minutes and 33 minutes (202.0 and 31 minutes in a second run of the same circuits on 300b124). With the mismatch row over the ramps and comparators and the commutation order, whole runs of the same circuits took 241.0 CPU-minutes and 35 minutes (32920c4) and 268.2 CPU-minutes and 40 minutes 4 seconds (ac10d88), so the CPU time is not met and the wall time sits at its goal, with about 10 % between two runs of one commit (README, cost of the sign-off).
+     - Duplicate runs removed by the lock. KLU for the transients, merged unit devices, VC started from the measured ramp range, CF presettled at 30 mA, 5 us windows, the code step in a DC bench. After the duty limit and the shifter refresh, with the extracted core, the whole sign-off of commit a35832e took 270.0 CPU-minutes and 44 minutes on 8 cores. Converter runs started from a measured state with 2 us of settling, a faster Type III tail and shorter load steps brought commit 71a1e4e to 213.0 CPU-minutes and 33 minutes (202.0 and 31 minutes in a second run of the same circuits on 300b124). With the mismatch row over the ramps and comparators and the commutation order, whole runs of the same circuits took 241.0 CPU-minutes and 35 minutes (32920c4), 268.2 CPU-minutes and 40 minutes 4 seconds (ac10d88; both commits were lost before they landed) and 232.8 CPU-minutes and 34 minutes 25 seconds (3b86cbe), so the CPU time is not met and the wall time is inside its goal, with about 15 % between runs of the same sources (README, cost of the sign-off).
      - ``.ci/run`` prints the ngspice CPU minutes summed from every run log, and the wall time.
    * - 14
      - Transients stopped with "timestep too small" (tt 30 mA converter at 43.5 us, slow load step at 14.3 us).
@@ -126,7 +126,7 @@ The first circuit was reviewed by rerunning the whole sign-off on a clean clone 
    * - 17
      - Peak Vds of 2.90 V at slow against 3.0 V.
      - minor
-     - The power stage's switches and drivers are unchanged. The peak at slow rose to 3.21 V on the leading-edge modulator and fell to 2.80 V with the duty limit and the shifter refresh (2.59 V at tt, 2.73 V at fast, whole run of commit a35832e). The 3.21 V peak came from a D1 rising edge that met a D2 falling edge, and the ordering of the two commutations removed it (row 37): the whole run of commit ac10d88 read 2.60 V at tt, 2.63 V at slow and 2.71 V at fast, and make crossings on the same circuits read at most 2.72 V (slow and hot).
+     - The power stage's switches and drivers are unchanged. The peak at slow rose to 3.21 V on the leading-edge modulator and fell to 2.80 V with the duty limit and the shifter refresh (2.59 V at tt, 2.73 V at fast, whole run of commit a35832e). The 3.21 V peak came from a D1 rising edge that met a D2 falling edge, and the ordering of the two commutations removed it (row 37): the whole run of commit 3b86cbe read 2.60 V at tt, 2.63 V at slow and 2.71 V at fast, and make crossings on the same circuits read at most 2.72 V (slow and hot).
      - ``switch_vds_stress`` and its goal.
    * - 18
      - The EN-low operating point converged only through ngspice's transient fallback.

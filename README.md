@@ -42,7 +42,7 @@ The balance core is drawn (`make core`) and every bench simulates its extracted 
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone of commit ac10d88, with an empty HOME; that commit was lost with its machine before it landed, and the commit that brings this text holds the same sources. It runs pytest, then `signoff run` on `signoff/hamfly.toml` and on `signoff/balance_core.toml`. The first ended SIGNOFF OPEN: every binding row was met at tt, slow and fast, and what failed is listed in `signoff/pending` (the model and the code selection logic, which are not built yet). The second ended SIGNOFF PASS. Every converter bench simulates the schematic of the power stage, the error amplifier, the ramps, the comparators and the Vt string, with the balance core's extracted layout (`make netlist`). Nothing comes from a model yet.
+The figures below come from one whole `.ci/run` on a clean clone of commit 3b86cbe, with an empty HOME. It runs pytest, then `signoff run` on `signoff/hamfly.toml` and on `signoff/balance_core.toml`. The first ended SIGNOFF OPEN: every binding row was met at tt, slow and fast, and what failed is listed in `signoff/pending` (the model and the code selection logic, which are not built yet). The second ended SIGNOFF PASS. Every converter bench simulates the schematic of the power stage, the error amplifier, the ramps, the comparators and the Vt string, with the balance core's extracted layout (`make netlist`). Nothing comes from a model yet.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -94,13 +94,13 @@ The balance figures with the core's schematic next to its extracted layout, from
 
 The DDA gain at fast stays below the plan's 20 to 40. The CF error and the balance recovery at fast are met with it.
 
-`make crossings` ran each block's shortest bench on the schematic of commit 0e9eb8f (the circuits of ac10d88; both were lost before they landed, and the commit that brings this text holds the same circuits) at four crossings of the specification's ranges (slow and hot, fast and hot at low supply, and each device corner with the other's passives), outside CI. Every run completed and met every row. The worst figures were 5.04 mV pp of ripple and +8.52 mV of output error (ss devices with bcs passives, 1.08 V, -20 C, VIN 3.0 V), +8.76 mV of CF error (ff devices with wcs passives, 1.32 V, 85 C, VIN 3.6 V) and 2.72 V of peak Vds (slow and hot). The ripple there misses the 5 mV stretch goal, which is not binding. On a35832e, before the commutations were ordered and the runs settled, the worst peak Vds was 2.96 V (ff, 1.08 V, 85 C, VIN 3.0 V). The record is `doc/crossings.rst`; its judgement of each figure against its row is made by the project's script and not by `signoff`, which is an open item.
+`make crossings` ran each block's shortest bench on the schematic of the circuits of commit 3b86cbe (run on commit 0e9eb8f, which held the same circuits and was lost before it landed) at four crossings of the specification's ranges (slow and hot, fast and hot at low supply, and each device corner with the other's passives), outside CI. Every run completed and met every row. The worst figures were 5.04 mV pp of ripple and +8.52 mV of output error (ss devices with bcs passives, 1.08 V, -20 C, VIN 3.0 V), +8.76 mV of CF error (ff devices with wcs passives, 1.32 V, 85 C, VIN 3.6 V) and 2.72 V of peak Vds (slow and hot). The ripple there misses the 5 mV stretch goal, which is not binding. On a35832e, before the commutations were ordered and the runs settled, the worst peak Vds was 2.96 V (ff, 1.08 V, 85 C, VIN 3.0 V). The record is `doc/crossings.rst`; its judgement of each figure against its row is made by the project's script and not by `signoff`, which is an open item.
 
 Open, and listed in `signoff/pending`: the behavioural model, the code selection logic with its flow, CF precharge, the remaining planted faults and the datasheet; the safe modes around steady switching (a disable that does not wait for a D edge, clock loss, power-up, release, the EN-low reservoir path and the stress at the top code); two rising edges together, which the commutation order does not handle yet, and the refresh after a very short pulse; the crossings' judgement through `signoff`; and the cost of the sign-off below.
 
 ### Cost of the sign-off
 
-That run took 268.2 CPU-minutes of ngspice over 388 runs, and `make test` took 40 minutes 4 seconds on 8 cores. Both are over their goals (200 CPU-minutes and 40 minutes), and the cost is listed in `signoff/pending`. The ten converter runs cost 8.4 to 12.4 minutes each (109.8 in all), the three load steps 23.8 to 26.6 (76.9), the three balance steps 18.9 to 21.2 (61.1), the 90 samples of `ramp_mismatch` 10.5, and everything else 10.0. The whole run just before it, of commit 32920c4 (also lost before it landed), had the same circuits and gave the same figure in every row, but took 241.0 CPU-minutes and 35 minutes 7 seconds: its converter runs cost 100.5, its load steps 66.2 and its balance steps 55.1, although the balance step's deck is the same in both. The CPU time of one deck thus moves by about 10 % with the load of the machine; a converter run at slow and 200 mA took 6.6 CPU-minutes with four other runs beside it and 10.4 in the whole run. Against commit 71a1e4e (213.0 CPU-minutes, 33 minutes) the new mismatch row over the ramps and comparators adds about 10 CPU-minutes, and the transients cost more since the power stage's commutation order came in (93.1 to 100.5 CPU-minutes for the converter runs and 49.1 to 55.1 for the balance steps, from the run of 71a1e4e to that of 32920c4), by a part that the load of the machine blurs. Each transient simulates a two-period first run (1 us) and then 7 us (converter), 20 us (load step) or 15 us (balance step), and a period holds at least 2083 points at the 0.24 ns maximum step and about 1200 more in its edge events. The whole runs so far took 706 CPU-minutes (first circuit), 221, 270 (after the duty limit and the shifter refresh), 213 and 202 (71a1e4e and 300b124, the same circuits), 241 and now 268. `.ci/run` prints both figures at its end, the CPU time summed from the `rusage` lines of every run log by `scripts/ngspice_cost.py`.
+That run took 232.8 CPU-minutes of ngspice over 388 runs, and `make test` took 34 minutes 25 seconds on 8 cores. The wall time is inside its 40 minutes; the CPU time is over its goal of 200 CPU-minutes, and the cost is listed in `signoff/pending`. The ten converter runs cost 7.8 to 9.6 minutes each (86.1 in all), the three load steps 22.7 to 24.6 (71.8), the three balance steps 16.9 to 19.3 (53.6), the 90 samples of `ramp_mismatch` 11.5, and everything else 9.8. Two earlier whole runs of the same sources, on commits that were lost before they landed (ac10d88 and 32920c4), gave the same figure in every row but took 268.2 CPU-minutes and 40 minutes 4 seconds, and 241.0 CPU-minutes and 35 minutes 7 seconds: the CPU time of one deck moves by about 15 % with the load of the machine (a converter run at slow and 200 mA took 6.6 CPU-minutes with four other runs beside it and 10.4 in the run of ac10d88). Against commit 71a1e4e (213.0 CPU-minutes, 33 minutes) the new mismatch row over the ramps and comparators adds about 11 CPU-minutes, and the transients cost more since the power stage's commutation order came in, by a part that the load of the machine blurs. Each transient simulates a two-period first run (1 us) and then 7 us (converter), 20 us (load step) or 15 us (balance step), and a period holds at least 2083 points at the 0.24 ns maximum step and about 1200 more in its edge events. The whole runs so far took 706 CPU-minutes (first circuit), 221, 270 (after the duty limit and the shifter refresh), 213 and 202 (71a1e4e and 300b124, the same circuits), and 241, 268 and now 233 (the same sources). `.ci/run` prints both figures at its end, the CPU time summed from the `rusage` lines of every run log by `scripts/ngspice_cost.py`.
 
 ## Pins
 
