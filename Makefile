@@ -61,8 +61,44 @@ model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 # each block's shortest bench at the crossings of the specification's ranges, once and outside CI
-crossings: $(PYTHON)
-	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) scripts/crossings.py --out build/crossings --doc doc/crossings.rst --jobs 3
+CROSSING_CONFIG := benches/crossings.toml
+CROSSING_OUT := build/crossings
+
+# A run is a bench and the conditions that it is held at, one --at each after a colon. The converter's
+# rows also name vin and temp, and every distinct set of conditions would be a converter run of its own,
+# so it is held at the crossing's own input and temperature and all its rows share one run.
+CROSSING_RUNS := converter:iload=0.2:temp={temp}:vin={vin} enable_stop power_up enable_low error_amp_loop \
+	ea_offset noise balance_offset cmfb_loop ramp_mismatch
+
+crossing_points = import sys, tomllib; corners = tomllib.load(open(sys.argv[1], "rb"))["corner"]; \
+	print("\n".join("%s %s %s" % (corner["name"], corner["temp"], corner["params"]["vin"]) for corner in corners))
+
+crossings: $(PYTHON) netlist
+	rm -rf $(CROSSING_OUT)
+	mkdir -p $(CROSSING_OUT)
+	git rev-parse --short HEAD > $(CROSSING_OUT)/commit
+	git status --porcelain -- cells benches > $(CROSSING_OUT)/changed
+	$(PYTHON) -c '$(crossing_points)' $(CROSSING_CONFIG) > $(CROSSING_OUT)/points
+
+# commands
+	@while read crossing temp vin; do \
+		for run in $(CROSSING_RUNS); do \
+			bench=$${run%%:*}; \
+			at=$$(echo "$${run#$$bench}" | sed -e 's/:/ --at /g' -e "s/{temp}/$$temp/g" -e "s/{vin}/$$vin/g"); \
+			echo "signoff sim $(CROSSING_CONFIG) $$bench --corner $$crossing -j 1$$at --out $(CROSSING_OUT)/$$crossing/$$bench"; \
+		done; \
+	done < $(CROSSING_OUT)/points > $(CROSSING_OUT)/commands
+	@cat $(CROSSING_OUT)/commands
+
+# three at a time, each with its output, exit status and seconds beside its folder
+	start=$$(date +%s); \
+	PATH=$(abspath $(VENV))/bin:$$PATH xargs -P 3 -d '\n' -n 1 sh -c \
+		'out=$${0##* }; mkdir -p $$out; begun=$$(date +%s); $$0 > $$out.log 2>&1; echo $$? $$(($$(date +%s) - begun)) > $$out.status; echo "$$out: $$(cat $$out.status)"' \
+		< $(CROSSING_OUT)/commands; \
+	echo $$(($$(date +%s) - start)) > $(CROSSING_OUT)/seconds
+
+	$(PYTHON) scripts/crossing_record.py $(CROSSING_OUT) doc/crossings.rst
+	@awk '$$1 != 0 { print FILENAME ": signoff sim exited with " $$1; failed = 1 } END { exit failed }' $(CROSSING_OUT)/*/*.status
 
 clean:
 	rm -rf build spec

@@ -6,7 +6,9 @@
 * inductances see a physical di/dt (a 10 ps release put PGND 4 V below ground for a few ps).
 
 * input supply, 0.1 Ohm, and CIN at the pins
-vsupply supply 0 dc {vin}
+* ramps for the power-up bench; the defaults hold both rails at their level from t = 0
+.param supply_start=1 supply_delay=1 supply_rise=1n control_start=1 control_delay=1 control_rise=1n
+vsupply supply 0 pwl(0 {vin*supply_start} {supply_delay} {vin*supply_start} {supply_delay+supply_rise} {vin})
 rsupply supply vin_b 0.1
 ccin vin_b cin_esr 4.7u
 rcin cin_esr 0 10m
@@ -50,7 +52,7 @@ lpkg_fb vout fb_pkg 1n
 rpkg_fb fb_pkg fb 50m
 
 * control rail, 1 uF on the board, one pad each for VCTL and AGND
-vctl_supply vctl_s 0 dc {vdd}
+vctl_supply vctl_s 0 pwl(0 {vdd*control_start} {control_delay} {vdd*control_start} {control_delay+control_rise} {vdd})
 rctl_supply vctl_s vctl_b 0.1
 cctl vctl_b cctl_esr 1u
 rcctl cctl_esr 0 10m

@@ -5,7 +5,7 @@
 
 * error amplifier as the bias master only, its output left to itself
 vfb_idle fb_idle 0 dc {vout0}
-xea fb_idle vref vc_idle sum_idle sum_idle ibias vctl 0 error_amp
+xea fb_idle vref vc_idle sum_idle sum_idle vctl ibias vctl 0 error_amp
 
 vvc vc 0 dc {vc0}
 xbal cfp cfn vin_n vt13 vc vth1 vth2 probe_y probe_x ibias vctl 0 balance_core

@@ -7,7 +7,7 @@
 
 * FB swept in place of VOUT
 vfb fb 0 dc {vout0}
-xea fb vref vc sum sum ibias vctl 0 error_amp
+xea fb vref vc sum sum vctl ibias vctl 0 error_amp
 
 * The converter's integrator holds VC where the duty gives 1.2 V, so VOUT settles at the FB voltage
 * that puts VC there. A gain near 300 from FB to VC keeps VC linear across each 0.1 mV step.

@@ -6,8 +6,10 @@
 
 .include top.inc
 * after top.inc, whose defaults they replace; the inductor starts empty
-.param enable=0 il_ripple_on=0
+.param enable=0 enable_after=0 il_ripple_on=0
 iload_src vout 0 dc 0
+* EN has just fallen, so the turn-off sequence runs
+.ic v(xdut.xstage.xoff1.r)=0 v(xdut.xstage.xstep2.r)=0 v(xdut.xstage.xstep3.r)=0
 
 * With EN low nothing in the stage switches, and only slow decays are left. VOUT falls through the
 * 450 kOhm feedback divider from 10 uF (about 4.5 s), and CF moves through the 200 to 530 kOhm idle

@@ -149,3 +149,21 @@ def pulses_per_period(time, value, level, edges):
         raise MeasureError("the edges do not run forward")
     rises = crossings(time, value, level, True)
     return np.diff(np.searchsorted(rises, edges))
+
+
+def turn_off_time(time, signals, start, stop, threshold):
+    """Time from start until every signal's magnitude stays at or under threshold up to stop.
+
+    A signal still over it at stop has not turned off, and no time is returned for it."""
+    _check_span(time, start, stop)
+    inside = (time >= start) & (time <= stop)
+    times = time[inside]
+    over = np.zeros(len(times), dtype=bool)
+    for signal in signals:
+        over |= np.abs(signal[inside]) > threshold
+    if not over.any():
+        return 0.0
+    last = np.nonzero(over)[0][-1]
+    if last == len(times) - 1:
+        raise MeasureError("a signal is still over the threshold at the end of the span")
+    return float(times[last + 1] - start)

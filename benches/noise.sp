@@ -3,7 +3,7 @@
 .param code=0 vout0=1.2 vc0={0.15+0.3*vout0/vin}
 
 .include ea_hold.inc
-xea_noise fb vref vc sum sum ibias vctl 0 error_amp
+xea_noise fb vref vc sum sum vctl ibias vctl 0 error_amp
 
 .control
 alter vref_src ac = 1

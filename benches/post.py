@@ -92,7 +92,81 @@ def phases(folder, start, on_time):
     return figures
 
 
-BENCHES = {"converter": converter, "load_step": load_step, "balance_step": balance_step}
+# The mode benches run the converter for 1 us from its settled start before anything changes, and judge
+# the output and the switches from there on.
+MODE_START = 1e-6
+# A switch counts as off once abs(Vgs) stays at or under this, well below the hv devices' threshold.
+OFF_VGS = 0.3
+
+
+def _mode_peaks(time, vout, vds):
+    after = time >= MODE_START
+    if not after.any():
+        raise measure.MeasureError("the run ends before the mode change")
+    return {"vout_peak_v": float(vout[after].max()),
+            "switch_vds_peak_v": float(max(np.abs(column[after]).max() for column in vds))}
+
+
+def enable_stop(folder):
+    """Time from EN falling to every switch off for good, and the output and switch peaks."""
+    time, columns = measure.load(folder / "enable_stop.txt", 11)
+    enable, vctl, vout, vgs, vds = columns[0], columns[1], columns[2], columns[3:7], columns[7:11]
+    falls = measure.crossings(time, enable, vctl / 2, False)
+    if len(falls) != 1:
+        raise measure.MeasureError(f"EN falls {len(falls)} times, once expected")
+    figures = {"off_time_ns": measure.turn_off_time(time, vgs, falls[0], time[-1], OFF_VGS) * 1e9}
+    figures.update(_mode_peaks(time, vout, vds))
+    return figures
+
+
+def clock_loss(folder):
+    """For each stop of the clock, the time from the first edge that did not come to every switch off,
+    held off until the clock resumes; the output and switch peaks; the output error at the end."""
+    time, columns = measure.load(folder / "clock_loss.txt", 12)
+    clock, gate, vctl, vout, vgs, vds = columns[0], columns[1], columns[2], columns[3], columns[4:8], columns[8:12]
+    stops = measure.crossings(time, gate, 0.5, False)
+    resumes = measure.crossings(time, gate, 0.5, True)
+    if len(stops) == 0 or len(stops) != len(resumes) or np.any(resumes <= stops):
+        raise measure.MeasureError("the clock's stops and resumes do not pair up")
+    edges = np.sort(np.concatenate([measure.crossings(time, clock, vctl / 2, True),
+                                    measure.crossings(time, clock, vctl / 2, False)]))
+    worst = 0.0
+    for stop, resume in zip(stops, resumes):
+        missing = edges[(edges > stop) & (edges < resume)]
+        if len(missing) == 0:
+            raise measure.MeasureError(f"no clock edge is missed between {stop} and {resume}")
+        worst = max(worst, measure.turn_off_time(time, vgs, missing[0], resume, OFF_VGS))
+    figures = {"off_after_missing_edge_ns": worst * 1e9}
+    figures.update(_mode_peaks(time, vout, vds))
+    figures["vout_error_mv"] = (measure.mean(time, vout, time[-1] - 1e-6, time[-1]) - VOUT_NOMINAL) * 1e3
+    return figures
+
+
+def release(folder):
+    """Output peak, and 1 % settling after EN rises and after the load falls (each found in its waveform).
+
+    The first settling is judged against the mean over the last microsecond before the load falls."""
+    time, (enable, vctl, vout, iload) = measure.load(folder / "release.txt", 4)
+    rises = measure.crossings(time, enable, vctl / 2, True)
+    if len(rises) != 1:
+        raise measure.MeasureError(f"EN rises {len(rises)} times, once expected")
+    high, low = iload[0], iload.min()
+    if high - low < 1e-3:
+        raise measure.MeasureError("the load current never falls")
+    step = float(time[np.argmax(iload < high - 0.01 * (high - low))])
+    if step <= rises[0]:
+        raise measure.MeasureError("the load falls before EN rises")
+    before = time <= step
+    settle, final = measure.settle_time(time[before], vout[before], rises[0], 0.01 * VOUT_NOMINAL, 1e-6)
+    load_settle, load_final = measure.settle_time(time, vout, step, 0.01 * VOUT_NOMINAL, 1.5e-6)
+    return {"vout_peak_v": float(vout[time >= rises[0]].max()),
+            "settle_us": settle * 1e6, "vout_released_v": final,
+            "load_release_settle_us": load_settle * 1e6,
+            "load_release_overshoot_mv": (float(vout[time >= step].max()) - final) * 1e3}
+
+
+BENCHES = {"converter": converter, "load_step": load_step, "balance_step": balance_step,
+           "enable_stop": enable_stop, "clock_loss": clock_loss, "release": release}
 
 
 def main(argv=None):

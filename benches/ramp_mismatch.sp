@@ -8,7 +8,7 @@
 
 * error amplifier as the bias master only, its output left to itself
 vfb_idle fb_idle 0 dc {vout0}
-xea fb_idle vref vc_idle sum_idle sum_idle ibias vctl 0 error_amp
+xea fb_idle vref vc_idle sum_idle sum_idle vctl ibias vctl 0 error_amp
 
 vvc vc 0 dc {vc0}
 xbal cfp cfn vin_n vt13 vc vth1 vth2 cmc cmc ibias vctl 0 balance_core
@@ -18,8 +18,8 @@ xbal cfp cfn vin_n vt13 vc vth1 vth2 cmc cmc ibias vctl 0 balance_core
 vclk clk_s 0 pulse(0 {vdd} 5n 2n 2n {clk_period/2-2n} {clk_period})
 rclk clk_s clk 50
 
-xramp1 clk 0 ramp1 blank1 ibias vctl 0 ramp
-xramp2 clk vctl ramp2 blank2 ibias vctl 0 ramp
+xramp1 clk 0 ramp1 blank1 lost1 ibias vctl 0 ramp
+xramp2 clk vctl ramp2 blank2 lost2 ibias vctl 0 ramp
 
 * both thresholds at the converter's VC, each through about the core's output resistance
 vthreshold threshold_s 0 dc {vc0}

@@ -17,6 +17,11 @@ xnwq yq off pgnd pgnd sg13_hv_nmos w=0.5u l=4u ng=1
 xncq q casc yq yq sg13_hv_nmos w=10u l=0.45u ng=2
 xkq lo lo q q sg13_hv_nmos w=2u l=0.45u ng=1
 
+* power-up state: as the domain rises, p is pulled up with hi and q held at lo, so the latch
+* comes up off (q low) before any leg can act
+xcpu p hi cap_cmim w=8e-6 l=8e-6
+xcqu q lo cap_cmim w=8e-6 l=8e-6
+
 * latch: 4u pmos (about 150 uA at vgs 1.65 V) loses clearly to a 0.5 mA leg
 xlpp p q hi hi sg13_hv_pmos w=4u l=0.45u ng=1
 xlnp p q lo lo sg13_hv_nmos w=2u l=0.45u ng=1
@@ -91,20 +96,30 @@ xnb out b agnd agnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnc out c agnd agnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends power_stage_nor3
 
-.subckt power_stage_aoi21 a b c out vctl agnd
-* out = not((a and b) or c); series nmos at 1u, twice the inverter's, and pmos at 2u so that both
-* edges stay near the inverter's. Every set and reset gate is one of these, so the D1 and D2 paths
-* keep the same delay.
+.subckt power_stage_nand2 a b out vctl agnd
+* series nmos at 1u, twice the inverter's
+xpa out a vctl vctl sg13_lv_pmos w=1u l=0.13u ng=1
+xpb out b vctl vctl sg13_lv_pmos w=1u l=0.13u ng=1
 xna out a m1 agnd sg13_lv_nmos w=1u l=0.13u ng=1
 xnb m1 b agnd agnd sg13_lv_nmos w=1u l=0.13u ng=1
-xnc out c agnd agnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends power_stage_nand2
+
+* out = not(((a and b) or c) and d); d low forces out high. Series nmos at 1.5u as in the nand3,
+* pmos at 2u and 1u for d alone. Every set and reset gate is one of these, so the
+* D1 and D2 paths keep the same delay.
+.subckt power_stage_aoai a b c d out vctl agnd
+xna m0 a m1 agnd sg13_lv_nmos w=1.5u l=0.13u ng=1
+xnb m1 b agnd agnd sg13_lv_nmos w=1.5u l=0.13u ng=1
+xnc m0 c agnd agnd sg13_lv_nmos w=1.5u l=0.13u ng=1
+xnd out d m0 agnd sg13_lv_nmos w=1.5u l=0.13u ng=1
 xpa m2 a vctl vctl sg13_lv_pmos w=2u l=0.13u ng=1
 xpb m2 b vctl vctl sg13_lv_pmos w=2u l=0.13u ng=1
 xpc out c m2 vctl sg13_lv_pmos w=2u l=0.13u ng=1
-.ends power_stage_aoi21
+xpd out d vctl vctl sg13_lv_pmos w=1u l=0.13u ng=1
+.ends power_stage_aoai
 
 .subckt power_stage_aoi22 a b c d out vctl agnd
-* out = not((a and b) or (c and d)), same sizing rule as the aoi21
+* out = not((a and b) or (c and d)); series nmos at 1u and pmos at 2u
 xna out a m1 agnd sg13_lv_nmos w=1u l=0.13u ng=1
 xnb m1 b agnd agnd sg13_lv_nmos w=1u l=0.13u ng=1
 xnc out c m3 agnd sg13_lv_nmos w=1u l=0.13u ng=1
@@ -123,7 +138,7 @@ xna out a agnd agnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnb out b agnd agnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends power_stage_nor2
 
-* out = not majority(a, b, c), mirror form; series nmos at 1u and series pmos at 2u as in the aoi21
+* out = not majority(a, b, c), mirror form; series nmos at 1u and series pmos at 2u as in the aoi22
 .subckt power_stage_nmaj a b c out vctl agnd
 xna1 out a m1 agnd sg13_lv_nmos w=1u l=0.13u ng=1
 xnb1 m1 b agnd agnd sg13_lv_nmos w=1u l=0.13u ng=1
@@ -141,7 +156,7 @@ xpb2 m4 b vctl vctl sg13_lv_pmos w=2u l=0.13u ng=1
 * qb = not(d en + q enb + d q). The third term covers the hand-over between en and enb, so that a
 * held high state cannot glitch when the latch opens or closes.
 .subckt power_stage_latch d en enb q vctl agnd
-* three series pairs of nmos, 1u as in the aoi21
+* three series pairs of nmos, 1u as in the aoi22
 xna qb d m1 agnd sg13_lv_nmos w=1u l=0.13u ng=1
 xnb m1 en agnd agnd sg13_lv_nmos w=1u l=0.13u ng=1
 xnc qb q m2 agnd sg13_lv_nmos w=1u l=0.13u ng=1
@@ -160,7 +175,7 @@ xpq q qb vctl vctl sg13_lv_pmos w=1u l=0.13u ng=1
 xnq q qb agnd agnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends power_stage_latch
 
-.subckt power_stage VIN PGND CFP CFN SW D1 D2 EN VCTL AGND
+.subckt power_stage VIN PGND CFP CFN SW D1 D2 EN LOST1 LOST2 RUN VCTL AGND
 
 * estimated wire load
 cwd1 D1 AGND 30f
@@ -178,7 +193,7 @@ cwd2 D2 AGND 30f
 * commutation that starts also finishes. A pulse of a few ns used to reset one switch of a pair before the
 * other's set came, and left both off until the next edge.
 xopen1 win2 open1 VCTL AGND power_stage_inv
-xd1l D1 open1 win2 d1l VCTL AGND power_stage_latch
+xd1l d1g open1 win2 d1l VCTL AGND power_stage_latch
 xd1x d1l d1x d1xn VCTL AGND power_stage_delay length=160e-6
 xd1r d1l d1x d1rn VCTL AGND power_stage_nor2
 xd1q d1rn d1r VCTL AGND power_stage_inv
@@ -187,7 +202,7 @@ xd1e d1n d1e VCTL AGND power_stage_inv
 xwin1 d1l d1ddn win1 VCTL AGND power_stage_nor2
 
 xopen2 win1 open2 VCTL AGND power_stage_inv
-xd2l D2 open2 win1 d2l VCTL AGND power_stage_latch
+xd2l d2g open2 win1 d2l VCTL AGND power_stage_latch
 xd2x d2l d2x d2xn VCTL AGND power_stage_delay length=160e-6
 xd2r d2l d2x d2rn VCTL AGND power_stage_nor2
 xd2q d2rn d2r VCTL AGND power_stage_inv
@@ -197,18 +212,55 @@ xwin2 d2l d2ddn win2 VCTL AGND power_stage_nor2
 
 * non-overlap and enable
 xenb EN enb VCTL AGND power_stage_inv
+xrun enb LOST1 LOST2 RUN VCTL AGND power_stage_nor3
+
+* Turn-off sequence
+* RUN low first takes both commands low, so that the normal commutations put Q3 and Q4 on and the inductor
+* current freewheels with CFN at PGND. Once that has settled (about 30 ns, and never while a command or
+* the refresh window after a D1 edge is still running), Q1, Q2 and Q3 are reset for about 15 ns and Q3
+* can no longer be set, and then Q4 is reset for about 100 ns and can no longer be set. Q4 goes last
+* because the current then pulls CFN a diode below PGND, and a shifter leg of the flying domain held on in
+* that state lifts its latch instead of resetting it. Two first tries, with all four reset at once and
+* with fixed delays alone, turned Q3 or Q2 back on that way and shorted CF. A sequence once started runs
+* to its end before RUN can take effect again (at least about 150 ns off), so that an EN glitch cannot
+* cut it short. The resets are held only through these windows because a held reset drains the Q1
+* reservoir through its shifter's clamp (0.5 mA); after them the latches and the weak legs hold the off
+* state. VCTL rising with RUN low runs the same sequence.
+xbusy step1 step3n busyb VCTL AGND power_stage_nand2
+xrunib RUN busyb runb VCTL AGND power_stage_nand2
+xruni runb enabled VCTL AGND power_stage_inv
+xoff1 runb off1 off1n VCTL AGND power_stage_delay length=640e-6
+xquiet1 d1e d1dd quiet1 VCTL AGND power_stage_nor2
+xquiet2 d2e d2dd quiet2 VCTL AGND power_stage_nor2
+xquiet quiet1 quiet2 busyd VCTL AGND power_stage_nand2
+xready off1 hold waitn VCTL AGND power_stage_nand2
+xstep1 busyd waitn step1 VCTL AGND power_stage_nor2
+xstep2 step1 step2 step2n VCTL AGND power_stage_delay length=320e-6
+xstep3 step2 step3 step3n VCTL AGND power_stage_delay length=3200e-6
+xoffw1 step1 step2n offb1 VCTL AGND power_stage_nand2
+xoffw2 step2 step3n offb2 VCTL AGND power_stage_nand2
+xblock3 step1 runb block3n VCTL AGND power_stage_nand2
+xblock3i block3n block3 VCTL AGND power_stage_inv
+xblock4 step2 runb block4n VCTL AGND power_stage_nand2
+xblock4i block4n block4 VCTL AGND power_stage_inv
+
+* commands gated by RUN
+xd1g D1 enabled d1gn VCTL AGND power_stage_nand2
+xd1gi d1gn d1g VCTL AGND power_stage_inv
+xd2g D2 enabled d2gn VCTL AGND power_stage_nand2
+xd2gi d2gn d2g VCTL AGND power_stage_inv
 xd1d d1e d1d d1dn VCTL AGND power_stage_delay
 xd1dd d1d d1dd d1ddn VCTL AGND power_stage_delay
 xd2d d2e d2d d2dn VCTL AGND power_stage_delay
 xd2dd d2d d2dd d2ddn VCTL AGND power_stage_delay
 
-xq1nand EN d1e d1d q1off VCTL AGND power_stage_nand3
+xq1nand VCTL d1e d1d q1off VCTL AGND power_stage_nand3
 xq1inv q1off q1on VCTL AGND power_stage_inv
-xq4nor enb d1e d1d q4on VCTL AGND power_stage_nor3
+xq4nor block4 d1e d1d q4on VCTL AGND power_stage_nor3
 xq4inv q4on q4off VCTL AGND power_stage_inv
-xq2nand EN d2e d2d q2off VCTL AGND power_stage_nand3
+xq2nand VCTL d2e d2d q2off VCTL AGND power_stage_nand3
 xq2inv q2off q2on VCTL AGND power_stage_inv
-xq3nor enb d2e d2d q3on VCTL AGND power_stage_nor3
+xq3nor block3 d2e d2d q3on VCTL AGND power_stage_nor3
 xq3inv q3on q3off VCTL AGND power_stage_inv
 
 * refresh window for the flying-domain shifters
@@ -222,20 +274,28 @@ xd1w d1e d1w d1wn VCTL AGND power_stage_delay length=640e-6
 xhold d1dd d1wn d1ddn d1w hold VCTL AGND power_stage_aoi22
 
 * set and reset pulses, one delay long, and for Q2 and Q3 also the whole refresh window
-xset1 d1dd VCTL q1off set1 VCTL AGND power_stage_aoi21
-xreset1 d1dn VCTL d1e reset1 VCTL AGND power_stage_aoi21
-xset4 d1ddn VCTL q4off set4 VCTL AGND power_stage_aoi21
-xreset4 d1d VCTL d1n reset4 VCTL AGND power_stage_aoi21
-xset2 d2dd hold q2off set2 VCTL AGND power_stage_aoi21
-xreset2 d2dn hold d2e reset2 VCTL AGND power_stage_aoi21
-xset3 d2ddn hold q3off set3 VCTL AGND power_stage_aoi21
-xreset3 d2d hold d2n reset3 VCTL AGND power_stage_aoi21
+xset1 d1dd VCTL q1off VCTL set1 VCTL AGND power_stage_aoai
+xreset1 d1dn VCTL d1e offb1 reset1 VCTL AGND power_stage_aoai
+xset4 d1ddn VCTL q4off VCTL set4 VCTL AGND power_stage_aoai
+xreset4 d1d VCTL d1n offb2 reset4 VCTL AGND power_stage_aoai
+xset2 d2dd hold q2off VCTL set2 VCTL AGND power_stage_aoai
+xreset2 d2dn hold d2e offb1 reset2 VCTL AGND power_stage_aoai
+xset3 d2ddn hold q3off VCTL set3 VCTL AGND power_stage_aoai
+xreset3 d2d hold d2n offb1 reset3 VCTL AGND power_stage_aoai
 
 * level shifters
-xsq1 set1 reset1 q1on q1off VIN vres1 lq1 vres4 PGND power_stage_shift
-xsq4 set4 reset4 q4on q4off vres4 PGND lq4 vres4 PGND power_stage_shift
-xsq2 set2 reset2 q2on q2off CFP CFN lq2 vres4 PGND power_stage_shift
-xsq3 set3 reset3 q3on q3off CFP CFN lq3 vres4 PGND power_stage_shift
+* Cascode gate at VIN/2 from its own divider, so that the legs work from the first volt of VIN.
+* With the Q4 reservoir here the legs were cut off until it charged (through 200 kOhm from CFP),
+* and at power-up the latches came up in any state. 800 kOhm draws 4.5 uA at 3.6 V, and 5 pF
+* (a 1 us time constant) holds the gates through the legs' pulses.
+xrcasc1 VIN casc PGND rppd w=0.5e-6 l=780e-6
+xrcasc2 casc PGND PGND rppd w=0.5e-6 l=780e-6
+xccasc casc PGND cap_cmim w=57e-6 l=57e-6
+
+xsq1 set1 reset1 q1on q1off VIN vres1 lq1 casc PGND power_stage_shift
+xsq4 set4 reset4 q4on q4off vres4 PGND lq4 casc PGND power_stage_shift
+xsq2 set2 reset2 q2on q2off CFP CFN lq2 casc PGND power_stage_shift
+xsq3 set3 reset3 q3on q3off CFP CFN lq3 casc PGND power_stage_shift
 
 * gate drivers
 xdq1 lq1 g1 pre1 VIN vres1 power_stage_pdrive

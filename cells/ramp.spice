@@ -1,7 +1,7 @@
 * hamfly falling ramp: clock-edge reset to the top, Schmitt-trigger end of the reset, linear discharge,
 * and the blanking pulse that bounds its phase's duty cycle
 
-.subckt ramp CLK PHASE RAMP BLANK IBIAS VCTL AGND
+.subckt ramp CLK PHASE RAMP BLANK LOST IBIAS VCTL AGND
 
 * clock and phase buffers
 xclkn clkb CLK AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -103,13 +103,37 @@ xcblank bcap AGND cap_cmim w=16.3e-6 l=16.3e-6
 * trip inverter, its input slope of about 12 mV/ns keeps its own edge slow
 xbtrn btrip bcap AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbtrp btrip bcap VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
-* BLANK = sel and not tripped, NAND then inverter
+* BLANK is sel and not tripped, or LOST (two NANDs)
 xbn1 blankb sel bn AGND sg13_lv_nmos w=1u l=0.13u ng=1
 xbn2 bn btrip AGND AGND sg13_lv_nmos w=1u l=0.13u ng=1
 xbp1 blankb sel VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
 xbp2 blankb btrip VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
-xbon BLANK blankb AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
-xbop BLANK blankb VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
+* series NMOS at twice the old inverter's width, so BLANK's edges are unchanged
+xbon1 BLANK blankb bon AGND sg13_lv_nmos w=1u l=0.13u ng=1
+xbon2 bon lostb AGND AGND sg13_lv_nmos w=1u l=0.13u ng=1
+xbop1 BLANK blankb VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
+xbop2 BLANK lostb VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
+
+* missing-clock watchdog
+* 0.66 uA into 0.76 pF, emptied by every reset (q). With no edge of this ramp for about 720 ns the
+* timer reaches the inverter's trip. A lower VCTL lowers the trip while the MIM capacitance rises, so
+* the time moves by only a few percent over the corners.
+* With no clock edge the timer sits at VCTL, so LOST is high at a DC operating point until the first
+* edge. Benches that start from a held state must hold timer too.
+* The source has a quarter of the reference device's gate area. It sits in triode while the timer is
+* at VCTL, and the larger device pulled IBIAS down by 6 mV at the edge that empties it.
+xwsrc timer IBIAS VCTL VCTL sg13_lv_pmos w=0.5u l=4.3u ng=1
+xwclr timer q AGND AGND sg13_lv_nmos w=1u l=0.13u ng=1
+xctimer timer AGND cap_cmim w=22.4e-6 l=22.4e-6
+* The timer rises at about 1 mV/ns, so the trip inverter and the next one carry 45 fF each.
+xwtrn tripb timer AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
+xwtrp tripb timer VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
+xctrip tripb AGND cap_cmim w=5.5e-6 l=5.5e-6
+xlostn LOST tripb AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
+xlostp LOST tripb VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
+xclost LOST AGND cap_cmim w=5.5e-6 l=5.5e-6
+xlostbn lostb LOST AGND AGND sg13_lv_nmos w=0.5u l=0.13u ng=1
+xlostbp lostb LOST VCTL VCTL sg13_lv_pmos w=1u l=0.13u ng=1
 
 * estimated wire load
 cwire_ramp RAMP AGND 20f

@@ -1,18 +1,11 @@
 Crossings of the specification's ranges
 =======================================
 
-The specification's corners (tt, slow and fast) hold the process, the passives, the control rail, the
-input voltage and the temperature together. The ranges also allow the combinations between them,
-so before the corners count as closed we run each block's shortest testbench once at four
-crossings, outside CI. Every figure below comes from the schematic (signoff sim --schematic),
-and is judged against the row of the specification or of the project that uses it. A row is
-judged at every crossing where its bench and its operating point (its at) match the run, whatever
-corners it names, because no crossing is one of the specification's corners.
-
-This file is written by make crossings from the runs, so it should not be edited by hand.
-
-Crossings
----------
+The specification's corners (tt, slow and fast) move the process, the passives, the control rail, the input
+and the temperature together, while its ranges also allow every combination between them. We therefore run
+each block's shortest testbench at four crossings of those ranges, once and outside CI. The crossings are
+corners of their own in ``benches/crossings.toml``, a configuration that includes ``signoff/hamfly.toml``, so
+it has the project's cells, SPICE settings, testbenches and rows. CI runs only ``signoff/*.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -21,11 +14,13 @@ Crossings
      - Devices
      - Resistors
      - Capacitors
+     - HBT
      - VCTL (V)
      - Temperature (C)
      - VIN (V)
    * - slow_hot
      - ss
+     - wcs
      - wcs
      - wcs
      - 1.08
@@ -35,6 +30,7 @@ Crossings
      - ff
      - bcs
      - bcs
+     - bcs
      - 1.08
      - 85
      - 3.0
@@ -42,6 +38,7 @@ Crossings
      - ss
      - bcs
      - bcs
+     - wcs
      - 1.08
      - -20
      - 3.0
@@ -49,3148 +46,1156 @@ Crossings
      - ff
      - wcs
      - wcs
+     - bcs
      - 1.32
      - 85
      - 3.6
 
-The power stage acts only inside the converter, so its shortest testbench is the converter at
-200 mA. The ramps and the PWM comparators run there and, with the balance core, in ramp_mismatch.
-Each block is run by these testbenches:
+``make crossings`` runs ``signoff sim`` once for each testbench at each crossing, three runs at a time,
+and signoff judges every row of that testbench there. The crossing takes the place of the corners that a
+row names, so a row written for tt or slow alone is judged at every crossing too. The mismatch rows run
+their 30 samples at each crossing. The balance core is simulated from its extracted layout (``make netlist``)
+and the other blocks from their schematics, which is why signoff adds "on the schematic" to each status.
+
+The power stage, the ramps and the PWM comparators act only inside the converter, so their shortest
+testbench is the converter at 200 mA. The converter's rows also name the input and the temperature, and
+signoff would run each set of conditions on its own, so the converter is held at the crossing's own VIN
+and temperature and every converter row is judged on that one run. Note that the rows written for 100 mA
+at 3.3 V (regulation_tt, efficiency, efficiency_stretch and control_current) are then judged at 200 mA.
+enable_low covers the power stage with EN low and runs at the VIN of 3.6 V that its rows name.
+error_amp_loop, ea_offset and noise cover the error amplifier, balance_offset and cmfb_loop the balance
+core and the tap string, and ramp_mismatch the ramps and comparators together with the balance core.
+The load step, the balance step and the converter at 30 and 100 mA are not run here.
+
+This file is written by ``scripts/crossing_record.py`` from what each run left in ``build/crossings``
+(``CROSSING/BENCH/spec/table.md``, ``spec/values.csv`` and the printed output ``CROSSING/BENCH.log``),
+so it should not be edited by hand.
+
+Runs
+----
+
+The circuits are those of commit 32fa747. These files under cells and benches had uncommitted changes and were run as they stood: ``benches/crossings.toml``.
+The 32 runs took 22.2 min of wall time, and would take 62.5 min one after another.
+The exit status is that of ``signoff sim``, which is 0 only when every run completed and every binding
+row was met. A missed stretch row does not change it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Testbench
+     - Exit
+     - Rows
+     - Met
+     - Missed
+     - Stretch missed
+     - Not measured
+     - Wall (s)
+   * - slow_hot
+     - converter
+     - 1
+     - 14
+     - 12
+     - 1
+     - 1
+     - 0
+     - 478
+   * - slow_hot
+     - enable_low
+     - 0
+     - 4
+     - 4
+     - 0
+     - 0
+     - 0
+     - 81
+   * - slow_hot
+     - error_amp_loop
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 4
+   * - slow_hot
+     - ea_offset
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 17
+   * - slow_hot
+     - noise
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 3
+   * - slow_hot
+     - balance_offset
+     - 0
+     - 2
+     - 2
+     - 0
+     - 0
+     - 0
+     - 35
+   * - slow_hot
+     - cmfb_loop
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 3
+   * - slow_hot
+     - ramp_mismatch
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 211
+   * - fast_hot_low
+     - converter
+     - 0
+     - 14
+     - 13
+     - 0
+     - 1
+     - 0
+     - 487
+   * - fast_hot_low
+     - enable_low
+     - 1
+     - 4
+     - 0
+     - 0
+     - 0
+     - 4
+     - 84
+   * - fast_hot_low
+     - error_amp_loop
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 3
+   * - fast_hot_low
+     - ea_offset
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 17
+   * - fast_hot_low
+     - noise
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 3
+   * - fast_hot_low
+     - balance_offset
+     - 0
+     - 2
+     - 2
+     - 0
+     - 0
+     - 0
+     - 33
+   * - fast_hot_low
+     - cmfb_loop
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 3
+   * - fast_hot_low
+     - ramp_mismatch
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - 252
+   * - slow_fast_passives
+     - converter
+     - 0
+     - 14
+     - 13
+     - 0
+     - 1
+     - 0
+     - 556
+   * - slow_fast_passives
+     - enable_low
+     - 0
+     - 4
+     - 4
+     - 0
+     - 0
+     - 0
+     - 102
+   * - slow_fast_passives
+     - error_amp_loop
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 4
+   * - slow_fast_passives
+     - ea_offset
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 21
+   * - slow_fast_passives
+     - noise
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 4
+   * - slow_fast_passives
+     - balance_offset
+     - 0
+     - 2
+     - 2
+     - 0
+     - 0
+     - 0
+     - 54
+   * - slow_fast_passives
+     - cmfb_loop
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 5
+   * - slow_fast_passives
+     - ramp_mismatch
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 268
+   * - fast_slow_passives
+     - converter
+     - 0
+     - 14
+     - 14
+     - 0
+     - 0
+     - 0
+     - 604
+   * - fast_slow_passives
+     - enable_low
+     - 0
+     - 4
+     - 4
+     - 0
+     - 0
+     - 0
+     - 110
+   * - fast_slow_passives
+     - error_amp_loop
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 4
+   * - fast_slow_passives
+     - ea_offset
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 27
+   * - fast_slow_passives
+     - noise
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 4
+   * - fast_slow_passives
+     - balance_offset
+     - 0
+     - 2
+     - 2
+     - 0
+     - 0
+     - 0
+     - 40
+   * - fast_slow_passives
+     - cmfb_loop
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 5
+   * - fast_slow_passives
+     - ramp_mismatch
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - 228
+
+slow_hot
+--------
+
+The commands, from the project's root with ``.venv/bin`` first on PATH:
+
+.. code-block:: sh
+
+   signoff sim benches/crossings.toml converter --corner slow_hot -j 1 --at iload=0.2 --at temp=85 --at vin=3.0 --out build/crossings/slow_hot/converter
+   signoff sim benches/crossings.toml enable_low --corner slow_hot -j 1 --out build/crossings/slow_hot/enable_low
+   signoff sim benches/crossings.toml error_amp_loop --corner slow_hot -j 1 --out build/crossings/slow_hot/error_amp_loop
+   signoff sim benches/crossings.toml ea_offset --corner slow_hot -j 1 --out build/crossings/slow_hot/ea_offset
+   signoff sim benches/crossings.toml noise --corner slow_hot -j 1 --out build/crossings/slow_hot/noise
+   signoff sim benches/crossings.toml balance_offset --corner slow_hot -j 1 --out build/crossings/slow_hot/balance_offset
+   signoff sim benches/crossings.toml cmfb_loop --corner slow_hot -j 1 --out build/crossings/slow_hot/cmfb_loop
+   signoff sim benches/crossings.toml ramp_mismatch --corner slow_hot -j 1 --out build/crossings/slow_hot/ramp_mismatch
 
 .. list-table::
    :header-rows: 1
 
    * - Testbench
-     - Blocks
-     - Set by the run
-   * - converter
-     - power_stage, ramp, pwm_comparator
-     - iload = 0.2
-   * - enable_low
-     - power_stage
-     - vin = 3.6
-   * - error_amp_loop
-     - error_amp
-     -
-   * - ea_offset
-     - error_amp
-     -
-   * - noise
-     - error_amp
-     -
-   * - balance_offset
-     - balance_core, vt_string
-     -
-   * - cmfb_loop
-     - balance_core, vt_string
-     -
-   * - ramp_mismatch
-     - balance_core, ramp, pwm_comparator
-     -
-
-The load step, the balance step and the converter at 30 and 100 mA are not run here.
-The mismatch rows (ea_offset_mismatch, vcf_error_mismatch, vcf_error_mismatch_loop) bound the
-spread of 30 samples, and we run no samples here, so their figure below is the offset without
-mismatch. Meeting the limit is then necessary but not sufficient. enable_low runs at VIN 3.6 V,
-the operating point of its rows, at every crossing.
-
-Runs
-----
-
-The runs were made on commit 0e9eb8f, which was lost with its machine before it landed; commit 3b86cbe holds the same circuits.
-The work tree had no uncommitted changes under cells or benches.
-
-The whole run took 15.3 min of wall time with 3 runs at once, and 35.3 min of ngspice CPU time over 32 runs that printed their cost.
-The configuration that the runs use is written to build/crossings/crossings.toml. It takes the
-cells, SPICE settings and testbenches of the project's configuration and none of its rows, and
-includes the crossing corners from benches/crossings.toml.
-
-Summary
--------
-
-Every run completed and every figure met its row.
-
-The worst figure of each row over the crossings, and the crossings where a failed run left it unjudged:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
+     - Row
      - Limit
      - Worst
      - Unit
-     - Crossing
-     - Status
-     - Not judged at
-   * - regulation_slow_hot (named for slow)
-     - -24 to 24
-     - 4.459
-     - mV
-     - fast_hot_low
-     - met
-     -
-   * - regulation
-     - -24 to 24
-     - 8.523
-     - mV
-     - slow_fast_passives
-     - met
-     -
-   * - ripple_slow_hot (named for slow)
-     - at most 10
-     - 3.4901
-     - mV
-     - fast_hot_low
-     - met
-     -
-   * - ripple
-     - at most 10
-     - 5.0375
-     - mV
-     - slow_fast_passives
-     - met
-     -
-   * - ripple_stretch (stretch)
-     - at most 5
-     - 5.0375
-     - mV
-     - slow_fast_passives
-     - missed
-     -
-   * - vcf_error_slow_hot (named for slow)
-     - -100 to 100
-     - 8.759
-     - mV
-     - fast_slow_passives
-     - met
-     -
-   * - switch_vds_stress (stretch, bounded by a goal)
-     - at most 3
-     - 2.7247
-     - V
-     - slow_hot
-     - met
-     -
-   * - switch_vds_slow_hot (named for slow)
-     - at most 3
-     - 2.7247
-     - V
-     - slow_hot
-     - met
-     -
-   * - switch_vgs_stress (stretch, bounded by a goal)
-     - at most 3
-     - 2.3354
-     - V
-     - fast_slow_passives
-     - met
-     -
-   * - enable_low_q1
-     - at most 3
-     - 1.4883
-     - V
-     - fast_hot_low
-     - met
-     -
-   * - enable_low_q2
-     - at most 3
-     - 2.299
-     - V
-     - slow_fast_passives
-     - met
-     -
-   * - enable_low_q3
-     - at most 3
-     - 0.49911
-     - V
-     - slow_fast_passives
-     - met
-     -
-   * - enable_low_q4
-     - at most 3
-     - 0.49522
-     - V
-     - slow_fast_passives
-     - met
-     -
-   * - error_amp_phase_margin
-     - at least 45
-     - 89.828
-     - deg
-     - fast_hot_low
-     - met
-     -
-   * - ea_offset_mismatch (3sigma of 30 samples, named for tt, slow and fast)
-     - -24 to 24
-     - 1.193
-     - mV
-     - slow_hot
-     - met
-     -
-   * - output_noise (named for tt and slow)
-     - at most 60
-     - 30.394
-     - uV
-     - slow_hot
-     - met
-     -
-   * - vcf_error_mismatch (3sigma of 30 samples, named for tt, slow and fast)
-     - -100 to 100
-     - 12.646
-     - mV
-     - fast_slow_passives
-     - met
-     -
-   * - cmfb_phase_margin
-     - at least 50
-     - 57.529
-     - deg
-     - fast_hot_low
-     - met
-     -
-   * - vcf_error_mismatch_loop (3sigma of 30 samples, named for tt, slow and fast)
-     - -100 to 100
-     - 12.262
-     - mV
-     - fast_slow_passives
-     - met
-     -
-
-slow_hot
---------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Command
-     - Exit
-     - Wall (s)
-   * - converter
-     - ``signoff sim build/crossings/crossings.toml converter --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --at iload=0.2 --out build/crossings/runs/slow_hot/converter``
-     - 0
-     - 461
-   * - enable_low
-     - ``signoff sim build/crossings/crossings.toml enable_low --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --at vin=3.6 --out build/crossings/runs/slow_hot/enable_low``
-     - 0
-     - 70
-   * - error_amp_loop
-     - ``signoff sim build/crossings/crossings.toml error_amp_loop --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_hot/error_amp_loop``
-     - 0
-     - 1
-   * - ea_offset
-     - ``signoff sim build/crossings/crossings.toml ea_offset --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_hot/ea_offset``
-     - 0
-     - 1
-   * - noise
-     - ``signoff sim build/crossings/crossings.toml noise --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_hot/noise``
-     - 0
-     - 1
-   * - balance_offset
-     - ``signoff sim build/crossings/crossings.toml balance_offset --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_hot/balance_offset``
-     - 0
-     - 2
-   * - cmfb_loop
-     - ``signoff sim build/crossings/crossings.toml cmfb_loop --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_hot/cmfb_loop``
-     - 0
-     - 1
-   * - ramp_mismatch
-     - ``signoff sim build/crossings/crossings.toml ramp_mismatch --corner slow_hot --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_hot/ramp_mismatch``
-     - 0
-     - 10
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Figure
-     - Value
-     - Unit
-     - Row
-     - Limit
+     - Where
      - Status
    * - converter
-     - ramp_top
-     - 0.44509
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - ramp_bottom
-     - 0.1863
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - ramp1_phase
-     - 0.18944
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - ramp2_phase
-     - 0.32025
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vth2_phase
-     - 0.32437
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vc_run
-     - 0.30921
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - sw_run
-     - 1.1579
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - il_run
-     - 0.19134
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - ramp_span
-     - 0.25879
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vc_measured
-     - 0.31497
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - d2_measured
-     - 1
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vout_mean
-     - 1.2036
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vout_pp
-     - 0.0019883
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vcf_mean
-     - 1.4988
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vcf_early
-     - 1.4998
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vcf_late
-     - 1.4977
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - pvin
-     - 0.33786
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - pctl
-     - 0.00030902
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - ictl
-     - -0.00028614
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vout_first
-     - 1.2026
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vout_last
-     - 1.2039
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vcf_first
-     - 1.4942
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vcf_last
-     - 1.4946
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vin_mean
-     - 2.9876
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - cfp_mean
-     - 2.1099
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - cfn_mean
-     - 0.61115
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vout_error_mv
-     - 3.648
+     - regulation_tt
+     - at least -12, at most 12
+     - 3.063
      - mV
-     - regulation_slow_hot (named for slow)
-     - -24 to 24
-     - met
+     - slow_hot iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
    * - converter
-     - vout_error_mv
-     - 3.648
-     - mV
      - regulation
-     - -24 to 24
-     - met
-   * - converter
-     - ripple_mvpp
-     - 1.9883
+     - at least -24, at most 24
+     - 3.063
      - mV
-     - ripple_slow_hot (named for slow)
-     - at most 10
-     - met
+     - slow_hot iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
    * - converter
-     - ripple_mvpp
-     - 1.9883
+     - vcf_error
+     - at least -100, at most 100
+     - -0.956
      - mV
+     - slow_hot iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
+   * - converter
      - ripple
      - at most 10
-     - met
-   * - converter
-     - ripple_mvpp
-     - 1.9883
+     - 1.8391
      - mV
-     - ripple_stretch (stretch)
+     - slow_hot iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
+   * - converter
+     - ripple_stretch
      - at most 5
-     - met
-   * - converter
-     - vcf_error_mv
-     - -1.206
+     - 1.8391
      - mV
-     - vcf_error_slow_hot (named for slow)
-     - -100 to 100
-     - met
+     - slow_hot iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic (stretch)
    * - converter
-     - vcf_drift_mv
-     - -2.161
-     - mV
-     -
-     -
-     - no row here
-   * - converter
-     - efficiency_pct
-     - 71.88
+     - efficiency
+     - at least 75
+     - 70.577
      - \%
-     -
-     -
-     - no row here
+     - slow_hot iload=0.2 temp=85.0 vin=3.0
+     - missed on the schematic
    * - converter
-     - stored_w
-     - 0.003263
-     - W
-     -
-     -
-     - no row here
+     - efficiency_stretch
+     - at least 80
+     - 70.577
+     - \%
+     - slow_hot iload=0.2 temp=85.0 vin=3.0
+     - missed on the schematic (stretch)
    * - converter
-     - control_current_ma
-     - 0.29862
+     - control_current
+     - at most 1
+     - 0.29872
      - mA
-     -
-     -
-     - no row here
+     - slow_hot iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
    * - converter
-     - divider_ma
-     - 0.012481
-     - mA
-     -
-     -
-     - no row here
-   * - converter
-     - q1_vds_peak_v
-     - 2.6916
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q1_vgs_peak_v
-     - 1.6587
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q2_vds_peak_v
-     - 2.7247
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q2_vgs_peak_v
-     - 1.7094
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q3_vds_peak_v
-     - 1.4761
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q3_vgs_peak_v
-     - 1.5447
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q4_vds_peak_v
-     - 1.5481
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q4_vgs_peak_v
-     - 1.323
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - switch_vds_peak_v
-     - 2.7247
-     - V
-     - switch_vds_stress (stretch, bounded by a goal)
+     - switch_vds_stress
      - at most 3
-     - met
+     - 2.7215
+     - V
+     - slow_hot iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic (stretch)
    * - converter
-     - switch_vds_peak_v
-     - 2.7247
-     - V
-     - switch_vds_slow_hot (named for slow)
+     - switch_vgs_stress
      - at most 3
-     - met
+     - 1.7097
+     - V
+     - slow_hot iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic (stretch)
    * - converter
-     - switch_vgs_peak_v
-     - 1.7094
-     - V
-     - switch_vgs_stress (stretch, bounded by a goal)
+     - regulation_slow_hot
+     - at least -24, at most 24
+     - 3.063
+     - mV
+     - slow_hot iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
+   * - converter
+     - vcf_error_slow_hot
+     - at least -100, at most 100
+     - -0.956
+     - mV
+     - slow_hot iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
+   * - converter
+     - ripple_slow_hot
+     - at most 10
+     - 1.8391
+     - mV
+     - slow_hot iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
+   * - converter
+     - switch_vds_slow_hot
      - at most 3
-     - met
-   * - enable_low
-     - q1_fall
-     - 1.817
-     -
-     -
-     -
-     - no row here
-   * - enable_low
-     - q2_fall
-     - 1.9366
-     -
-     -
-     -
-     - no row here
-   * - enable_low
-     - q3_fall
-     - 2.3616
-     -
-     -
-     -
-     - no row here
-   * - enable_low
-     - q4_fall
-     - 0.85601
-     -
-     -
-     -
-     - no row here
-   * - enable_low
-     - q1_vds_v
-     - 1.378
+     - 2.7215
      - V
+     - slow_hot iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
+   * - enable_low
      - enable_low_q1
      - at most 3
-     - met
-   * - enable_low
-     - q2_vds_v
-     - 2.2242
+     - 1.378
      - V
+     - slow_hot vin=3.6
+     - met on the schematic
+   * - enable_low
      - enable_low_q2
      - at most 3
-     - met
-   * - enable_low
-     - q3_vds_v
-     - 0.42432
+     - 2.2242
      - V
+     - slow_hot vin=3.6
+     - met on the schematic
+   * - enable_low
      - enable_low_q3
      - at most 3
-     - met
-   * - enable_low
-     - q4_vds_v
-     - 0.42209
+     - 0.42431
      - V
+     - slow_hot vin=3.6
+     - met on the schematic
+   * - enable_low
      - enable_low_q4
      - at most 3
-     - met
-   * - enable_low
-     - cfp_v
-     - 2.2219
+     - 0.42208
      - V
-     -
-     -
-     - no row here
-   * - enable_low
-     - cfn_v
-     - 0.42209
-     - V
-     -
-     -
-     - no row here
-   * - enable_low
-     - q1_vds_peak_v
-     - 1.8171
-     - V
-     -
-     -
-     - no row here
-   * - enable_low
-     - q2_vds_peak_v
-     - 2.2678
-     - V
-     -
-     -
-     - no row here
-   * - enable_low
-     - q3_vds_peak_v
-     - 2.3616
-     - V
-     -
-     -
-     - no row here
-   * - enable_low
-     - q4_vds_peak_v
-     - 0.85601
-     - V
-     -
-     -
-     - no row here
+     - slow_hot vin=3.6
+     - met on the schematic
    * - error_amp_loop
-     - crossover_hz
-     - 2.205e+06
-     - Hz
-     -
-     -
-     - no row here
-   * - error_amp_loop
-     - phase_at_crossover
-     - -80.153
-     -
-     -
-     -
-     - no row here
-   * - error_amp_loop
-     - dc_loop_gain
-     - 7.3624
-     -
-     -
-     -
-     - no row here
-   * - error_amp_loop
-     - dc_loop_phase
-     - 84.887
-     -
-     -
-     -
-     - no row here
-   * - error_amp_loop
-     - phase_margin_deg
-     - 99.847
-     - deg
      - error_amp_phase_margin
      - at least 45
-     - met
-   * - error_amp_loop
-     - crossover_mhz
-     - 2.205
-     - MHz
-     -
-     -
-     - no row here
+     - 99.843
+     - deg
+     - slow_hot
+     - met on the schematic
    * - ea_offset
-     - fb_null
-     - 1.2012
-     -
-     -
-     -
-     - no row here
-   * - ea_offset
-     - vc_slope
-     - -146.73
-     -
-     -
-     -
-     - no row here
-   * - ea_offset
-     - vout_offset_mv
-     - 1.193
+     - ea_offset_mismatch
+     - at least -24, at most 24
+     - 8.5619
      - mV
-     - ea_offset_mismatch (3sigma of 30 samples, named for tt, slow and fast)
-     - -24 to 24
-     - met
-   * - ea_offset
-     - fb_gain
-     - 146.73
-     -
-     -
-     -
-     - no row here
+     - slow_hot, 3sigma of 30 samples
+     - met on the schematic
    * - noise
-     - vout_noise_uvrms
+     - output_noise
+     - at most 60
      - 30.394
      - uV
-     - output_noise (named for tt and slow)
-     - at most 60
-     - met
-   * - noise
-     - input_noise_uvrms
-     - 20.263
-     - uV
-     -
-     -
-     - no row here
+     - slow_hot
+     - met on the schematic
    * - balance_offset
-     - vcf_null
-     - 1.5018
-     -
-     -
-     -
-     - no row here
-   * - balance_offset
-     - vd_slope
-     - -1.7501
-     -
-     -
-     -
-     - no row here
-   * - balance_offset
-     - vcf_error_mv
-     - 1.81
+     - vcf_error_mismatch
+     - at least -100, at most 100
+     - -42.014
      - mV
-     - vcf_error_mismatch (3sigma of 30 samples, named for tt, slow and fast)
-     - -100 to 100
-     - met
+     - slow_hot, 3sigma of 30 samples
+     - met on the schematic
    * - balance_offset
-     - vcf_setpoint_error_mv
-     - 1.81
+     - vcf_code_step
+     - at least -50, at most 50
+     - 3.5558
      - mV
-     -
-     -
-     - no row here
-   * - balance_offset
-     - dda_gain
-     - 22.752
-     -
-     -
-     -
-     - no row here
+     - slow_hot code=4
+     - met on the schematic
    * - cmfb_loop
-     - crossover_hz
-     - 1.8702e+07
-     - Hz
-     -
-     -
-     - no row here
-   * - cmfb_loop
-     - phase_at_crossover
-     - -106.1
-     -
-     -
-     -
-     - no row here
-   * - cmfb_loop
-     - dc_loop_gain
-     - 3.3721
-     -
-     -
-     -
-     - no row here
-   * - cmfb_loop
-     - dc_loop_phase
-     - -0.012975
-     -
-     -
-     -
-     - no row here
-   * - cmfb_loop
-     - phase_margin_deg
-     - 73.904
-     - deg
      - cmfb_phase_margin
      - at least 50
-     - met
-   * - cmfb_loop
-     - crossover_mhz
-     - 18.702
-     - MHz
-     -
-     -
-     - no row here
+     - 69.271
+     - deg
+     - slow_hot
+     - met on the schematic
    * - ramp_mismatch
-     - width1
-     - 1.4423e-07
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - width2
-     - 1.4568e-07
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - ramp1_early
-     - 0.40513
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - ramp1_late
-     - 0.21803
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - ramp2_early
-     - 0.40482
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - ramp2_late
-     - 0.21732
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - pulse_difference_ns
-     - -1.4576
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - vd_needed_mv
-     - 0.78003
+     - vcf_error_mismatch_loop
+     - at least -100, at most 100
+     - -54.539
      - mV
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - slope_mismatch_pct
-     - -0.21345
-     - \%
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - vcf_null
-     - 1.5018
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - vcf_loop
-     - 1.5014
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - vcf_error_mv
-     - 1.364
-     - mV
-     - vcf_error_mismatch_loop (3sigma of 30 samples, named for tt, slow and fast)
-     - -100 to 100
-     - met
-   * - ramp_mismatch
-     - vcf_core_error_mv
-     - 1.81
-     - mV
-     -
-     -
-     - no row here
+     - slow_hot, 3sigma of 30 samples
+     - met on the schematic
 
 fast_hot_low
 ------------
 
-.. list-table::
-   :header-rows: 1
+The commands, from the project's root with ``.venv/bin`` first on PATH:
 
-   * - Bench
-     - Command
-     - Exit
-     - Wall (s)
-   * - converter
-     - ``signoff sim build/crossings/crossings.toml converter --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --at iload=0.2 --out build/crossings/runs/fast_hot_low/converter``
-     - 0
-     - 434
-   * - enable_low
-     - ``signoff sim build/crossings/crossings.toml enable_low --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --at vin=3.6 --out build/crossings/runs/fast_hot_low/enable_low``
-     - 0
-     - 72
-   * - error_amp_loop
-     - ``signoff sim build/crossings/crossings.toml error_amp_loop --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_hot_low/error_amp_loop``
-     - 0
-     - 1
-   * - ea_offset
-     - ``signoff sim build/crossings/crossings.toml ea_offset --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_hot_low/ea_offset``
-     - 0
-     - 1
-   * - noise
-     - ``signoff sim build/crossings/crossings.toml noise --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_hot_low/noise``
-     - 0
-     - 1
-   * - balance_offset
-     - ``signoff sim build/crossings/crossings.toml balance_offset --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_hot_low/balance_offset``
-     - 0
-     - 2
-   * - cmfb_loop
-     - ``signoff sim build/crossings/crossings.toml cmfb_loop --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_hot_low/cmfb_loop``
-     - 0
-     - 1
-   * - ramp_mismatch
-     - ``signoff sim build/crossings/crossings.toml ramp_mismatch --corner fast_hot_low --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_hot_low/ramp_mismatch``
-     - 0
-     - 9
+.. code-block:: sh
+
+   signoff sim benches/crossings.toml converter --corner fast_hot_low -j 1 --at iload=0.2 --at temp=85 --at vin=3.0 --out build/crossings/fast_hot_low/converter
+   signoff sim benches/crossings.toml enable_low --corner fast_hot_low -j 1 --out build/crossings/fast_hot_low/enable_low
+   signoff sim benches/crossings.toml error_amp_loop --corner fast_hot_low -j 1 --out build/crossings/fast_hot_low/error_amp_loop
+   signoff sim benches/crossings.toml ea_offset --corner fast_hot_low -j 1 --out build/crossings/fast_hot_low/ea_offset
+   signoff sim benches/crossings.toml noise --corner fast_hot_low -j 1 --out build/crossings/fast_hot_low/noise
+   signoff sim benches/crossings.toml balance_offset --corner fast_hot_low -j 1 --out build/crossings/fast_hot_low/balance_offset
+   signoff sim benches/crossings.toml cmfb_loop --corner fast_hot_low -j 1 --out build/crossings/fast_hot_low/cmfb_loop
+   signoff sim benches/crossings.toml ramp_mismatch --corner fast_hot_low -j 1 --out build/crossings/fast_hot_low/ramp_mismatch
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Figure
-     - Value
-     - Unit
+   * - Testbench
      - Row
      - Limit
+     - Worst
+     - Unit
+     - Where
      - Status
    * - converter
-     - ramp_top
-     - 0.4082
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - ramp_bottom
-     - 0.092587
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - ramp1_phase
-     - 0.095177
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - ramp2_phase
-     - 0.24874
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vth2_phase
-     - 0.27665
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vc_run
-     - 0.2995
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - sw_run
-     - 1.4054
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - il_run
-     - 0.29225
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - ramp_span
-     - 0.31561
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vc_measured
-     - 0.26255
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - d2_measured
-     - 0
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vout_mean
-     - 1.2045
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vout_pp
-     - 0.0034901
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vcf_mean
-     - 1.4976
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vcf_early
-     - 1.4974
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vcf_late
-     - 1.4975
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - pvin
-     - 0.31211
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - pctl
-     - 0.00032451
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - ictl
-     - -0.00030048
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vout_first
-     - 1.2022
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vout_last
-     - 1.2044
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vcf_first
-     - 1.5095
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vcf_last
-     - 1.5085
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vin_mean
-     - 2.9885
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - cfp_mean
-     - 2.0951
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - cfn_mean
-     - 0.59755
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vout_error_mv
-     - 4.459
+     - regulation_tt
+     - at least -12, at most 12
+     - 4.225
      - mV
-     - regulation_slow_hot (named for slow)
-     - -24 to 24
-     - met
+     - fast_hot_low iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
    * - converter
-     - vout_error_mv
-     - 4.459
-     - mV
      - regulation
-     - -24 to 24
-     - met
-   * - converter
-     - ripple_mvpp
-     - 3.4901
+     - at least -24, at most 24
+     - 4.225
      - mV
-     - ripple_slow_hot (named for slow)
-     - at most 10
-     - met
+     - fast_hot_low iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
    * - converter
-     - ripple_mvpp
-     - 3.4901
+     - vcf_error
+     - at least -100, at most 100
+     - -2.184
      - mV
+     - fast_hot_low iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
+   * - converter
      - ripple
      - at most 10
-     - met
-   * - converter
-     - ripple_mvpp
-     - 3.4901
+     - 3.4923
      - mV
-     - ripple_stretch (stretch)
+     - fast_hot_low iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
+   * - converter
+     - ripple_stretch
      - at most 5
-     - met
-   * - converter
-     - vcf_error_mv
-     - -2.406
+     - 3.4923
      - mV
-     - vcf_error_slow_hot (named for slow)
-     - -100 to 100
-     - met
+     - fast_hot_low iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic (stretch)
    * - converter
-     - vcf_drift_mv
-     - 0.124
-     - mV
-     -
-     -
-     - no row here
-   * - converter
-     - efficiency_pct
-     - 78.254
+     - efficiency
+     - at least 75
+     - 78.397
      - \%
-     -
-     -
-     - no row here
+     - fast_hot_low iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
    * - converter
-     - stored_w
-     - 0.004599
-     - W
-     -
-     -
-     - no row here
+     - efficiency_stretch
+     - at least 80
+     - 78.397
+     - \%
+     - fast_hot_low iload=0.2 temp=85.0 vin=3.0
+     - missed on the schematic (stretch)
    * - converter
-     - control_current_ma
-     - 0.31568
+     - control_current
+     - at most 1
+     - 0.31571
      - mA
-     -
-     -
-     - no row here
+     - fast_hot_low iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
    * - converter
-     - divider_ma
-     - 0.015195
-     - mA
-     -
-     -
-     - no row here
-   * - converter
-     - q1_vds_peak_v
-     - 2.5383
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q1_vgs_peak_v
-     - 1.6379
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q2_vds_peak_v
-     - 2.5504
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q2_vgs_peak_v
-     - 1.7585
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q3_vds_peak_v
-     - 1.5981
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q3_vgs_peak_v
-     - 1.9076
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q4_vds_peak_v
-     - 1.8367
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q4_vgs_peak_v
-     - 1.3813
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - switch_vds_peak_v
-     - 2.5504
-     - V
-     - switch_vds_stress (stretch, bounded by a goal)
+     - switch_vds_stress
      - at most 3
-     - met
+     - 2.5472
+     - V
+     - fast_hot_low iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic (stretch)
    * - converter
-     - switch_vds_peak_v
-     - 2.5504
-     - V
-     - switch_vds_slow_hot (named for slow)
+     - switch_vgs_stress
      - at most 3
-     - met
+     - 1.9095
+     - V
+     - fast_hot_low iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic (stretch)
    * - converter
-     - switch_vgs_peak_v
-     - 1.9076
-     - V
-     - switch_vgs_stress (stretch, bounded by a goal)
+     - regulation_slow_hot
+     - at least -24, at most 24
+     - 4.225
+     - mV
+     - fast_hot_low iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
+   * - converter
+     - vcf_error_slow_hot
+     - at least -100, at most 100
+     - -2.184
+     - mV
+     - fast_hot_low iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
+   * - converter
+     - ripple_slow_hot
+     - at most 10
+     - 3.4923
+     - mV
+     - fast_hot_low iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
+   * - converter
+     - switch_vds_slow_hot
      - at most 3
-     - met
-   * - enable_low
-     - q1_fall
-     - 1.8073
-     -
-     -
-     -
-     - no row here
-   * - enable_low
-     - q2_fall
-     - 2.0828
-     -
-     -
-     -
-     - no row here
-   * - enable_low
-     - q3_fall
-     - 2.3385
-     -
-     -
-     -
-     - no row here
-   * - enable_low
-     - q4_fall
-     - 0.92261
-     -
-     -
-     -
-     - no row here
-   * - enable_low
-     - q1_vds_v
-     - 1.4883
+     - 2.5472
      - V
+     - fast_hot_low iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
+   * - enable_low
      - enable_low_q1
      - at most 3
-     - met
-   * - enable_low
-     - q2_vds_v
-     - 2.1251
+     -
      - V
+     -
+     - not measured
+   * - enable_low
      - enable_low_q2
      - at most 3
-     - met
-   * - enable_low
-     - q3_vds_v
-     - 0.32526
+     -
      - V
+     -
+     - not measured
+   * - enable_low
      - enable_low_q3
      - at most 3
-     - met
-   * - enable_low
-     - q4_vds_v
-     - 0.31183
+     -
      - V
+     -
+     - not measured
+   * - enable_low
      - enable_low_q4
      - at most 3
-     - met
-   * - enable_low
-     - cfp_v
-     - 2.1117
+     -
      - V
      -
-     -
-     - no row here
-   * - enable_low
-     - cfn_v
-     - 0.31183
-     - V
-     -
-     -
-     - no row here
-   * - enable_low
-     - q1_vds_peak_v
-     - 1.8103
-     - V
-     -
-     -
-     - no row here
-   * - enable_low
-     - q2_vds_peak_v
-     - 2.1972
-     - V
-     -
-     -
-     - no row here
-   * - enable_low
-     - q3_vds_peak_v
-     - 2.3385
-     - V
-     -
-     -
-     - no row here
-   * - enable_low
-     - q4_vds_peak_v
-     - 0.92261
-     - V
-     -
-     -
-     - no row here
+     - not measured
    * - error_amp_loop
-     - crossover_hz
-     - 2.8663e+06
-     - Hz
-     -
-     -
-     - no row here
-   * - error_amp_loop
-     - phase_at_crossover
-     - -90.172
-     -
-     -
-     -
-     - no row here
-   * - error_amp_loop
-     - dc_loop_gain
-     - 7.2879
-     -
-     -
-     -
-     - no row here
-   * - error_amp_loop
-     - dc_loop_phase
-     - 86.195
-     -
-     -
-     -
-     - no row here
-   * - error_amp_loop
-     - phase_margin_deg
-     - 89.828
-     - deg
      - error_amp_phase_margin
      - at least 45
-     - met
-   * - error_amp_loop
-     - crossover_mhz
-     - 2.8663
-     - MHz
-     -
-     -
-     - no row here
+     - 89.824
+     - deg
+     - fast_hot_low
+     - met on the schematic
    * - ea_offset
-     - fb_null
-     - 1.2011
-     -
-     -
-     -
-     - no row here
-   * - ea_offset
-     - vc_slope
-     - -216.14
-     -
-     -
-     -
-     - no row here
-   * - ea_offset
-     - vout_offset_mv
-     - 1.118
+     - ea_offset_mismatch
+     - at least -24, at most 24
+     - 8.4587
      - mV
-     - ea_offset_mismatch (3sigma of 30 samples, named for tt, slow and fast)
-     - -24 to 24
-     - met
-   * - ea_offset
-     - fb_gain
-     - 216.14
-     -
-     -
-     -
-     - no row here
+     - fast_hot_low, 3sigma of 30 samples
+     - met on the schematic
    * - noise
-     - vout_noise_uvrms
+     - output_noise
+     - at most 60
      - 28.769
      - uV
-     - output_noise (named for tt and slow)
-     - at most 60
-     - met
-   * - noise
-     - input_noise_uvrms
-     - 19.179
-     - uV
-     -
-     -
-     - no row here
+     - fast_hot_low
+     - met on the schematic
    * - balance_offset
-     - vcf_null
-     - 1.5033
-     -
-     -
-     -
-     - no row here
-   * - balance_offset
-     - vd_slope
-     - -1.0717
-     -
-     -
-     -
-     - no row here
-   * - balance_offset
-     - vcf_error_mv
-     - 3.271
+     - vcf_error_mismatch
+     - at least -100, at most 100
+     - -42.588
      - mV
-     - vcf_error_mismatch (3sigma of 30 samples, named for tt, slow and fast)
-     - -100 to 100
-     - met
+     - fast_hot_low, 3sigma of 30 samples
+     - met on the schematic
    * - balance_offset
-     - vcf_setpoint_error_mv
-     - 3.271
+     - vcf_code_step
+     - at least -50, at most 50
+     - 5.1988
      - mV
-     -
-     -
-     - no row here
-   * - balance_offset
-     - dda_gain
-     - 13.933
-     -
-     -
-     -
-     - no row here
+     - fast_hot_low code=4
+     - met on the schematic
    * - cmfb_loop
-     - crossover_hz
-     - 2.5714e+07
-     - Hz
-     -
-     -
-     - no row here
-   * - cmfb_loop
-     - phase_at_crossover
-     - -122.47
-     -
-     -
-     -
-     - no row here
-   * - cmfb_loop
-     - dc_loop_gain
-     - 4.3303
-     -
-     -
-     -
-     - no row here
-   * - cmfb_loop
-     - dc_loop_phase
-     - -0.010705
-     -
-     -
-     -
-     - no row here
-   * - cmfb_loop
-     - phase_margin_deg
-     - 57.529
-     - deg
      - cmfb_phase_margin
      - at least 50
-     - met
-   * - cmfb_loop
-     - crossover_mhz
-     - 25.714
-     - MHz
-     -
-     -
-     - no row here
+     - 53.703
+     - deg
+     - fast_hot_low
+     - met on the schematic
    * - ramp_mismatch
-     - width1
-     - 2.8e-07
+     - vcf_error_mismatch_loop
+     - at least -100, at most 100
      -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - width2
-     - 2.8053e-07
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - ramp1_early
-     - 0.34867
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - ramp1_late
-     - 0.12268
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - ramp2_early
-     - 0.34837
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - ramp2_late
-     - 0.12241
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - pulse_difference_ns
-     - -0.5294
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - vd_needed_mv
-     - 0.3418
      - mV
      -
-     -
-     - no row here
-   * - ramp_mismatch
-     - slope_mismatch_pct
-     - 0.014294
-     - \%
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - vcf_null
-     - 1.5033
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - vcf_loop
-     - 1.503
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - vcf_error_mv
-     - 2.952
-     - mV
-     - vcf_error_mismatch_loop (3sigma of 30 samples, named for tt, slow and fast)
-     - -100 to 100
-     - met
-   * - ramp_mismatch
-     - vcf_core_error_mv
-     - 3.271
-     - mV
-     -
-     -
-     - no row here
+     - not measured
+
+Rows that were not measured, with signoff's reason:
+
+- enable_low enable_low_q1: 1 of 1 runs gave no value: at fast_hot_low vin=3.6, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.19411e-07, timestep = 3e-22: trouble with node "vin_b", tran simulation(s) aborted; see build/crossings/fast_hot_low/enable_low/spec/enable_low/fast_hot_low_vin_3.6/run.log
+- enable_low enable_low_q2: 1 of 1 runs gave no value: at fast_hot_low vin=3.6, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.19411e-07, timestep = 3e-22: trouble with node "vin_b", tran simulation(s) aborted; see build/crossings/fast_hot_low/enable_low/spec/enable_low/fast_hot_low_vin_3.6/run.log
+- enable_low enable_low_q3: 1 of 1 runs gave no value: at fast_hot_low vin=3.6, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.19411e-07, timestep = 3e-22: trouble with node "vin_b", tran simulation(s) aborted; see build/crossings/fast_hot_low/enable_low/spec/enable_low/fast_hot_low_vin_3.6/run.log
+- enable_low enable_low_q4: 1 of 1 runs gave no value: at fast_hot_low vin=3.6, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.19411e-07, timestep = 3e-22: trouble with node "vin_b", tran simulation(s) aborted; see build/crossings/fast_hot_low/enable_low/spec/enable_low/fast_hot_low_vin_3.6/run.log
+- ramp_mismatch vcf_error_mismatch_loop: 1 of 30 runs gave no value: at fast_hot_low sample 1, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.7e-09, timestep = 1.25e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/crossings/fast_hot_low/ramp_mismatch/spec/ramp_mismatch/fast_hot_low_sample_1/run.log
 
 slow_fast_passives
 ------------------
 
-.. list-table::
-   :header-rows: 1
+The commands, from the project's root with ``.venv/bin`` first on PATH:
 
-   * - Bench
-     - Command
-     - Exit
-     - Wall (s)
-   * - converter
-     - ``signoff sim build/crossings/crossings.toml converter --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --at iload=0.2 --out build/crossings/runs/slow_fast_passives/converter``
-     - 0
-     - 442
-   * - enable_low
-     - ``signoff sim build/crossings/crossings.toml enable_low --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --at vin=3.6 --out build/crossings/runs/slow_fast_passives/enable_low``
-     - 0
-     - 65
-   * - error_amp_loop
-     - ``signoff sim build/crossings/crossings.toml error_amp_loop --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_fast_passives/error_amp_loop``
-     - 0
-     - 1
-   * - ea_offset
-     - ``signoff sim build/crossings/crossings.toml ea_offset --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_fast_passives/ea_offset``
-     - 0
-     - 1
-   * - noise
-     - ``signoff sim build/crossings/crossings.toml noise --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_fast_passives/noise``
-     - 0
-     - 1
-   * - balance_offset
-     - ``signoff sim build/crossings/crossings.toml balance_offset --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_fast_passives/balance_offset``
-     - 0
-     - 2
-   * - cmfb_loop
-     - ``signoff sim build/crossings/crossings.toml cmfb_loop --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_fast_passives/cmfb_loop``
-     - 0
-     - 2
-   * - ramp_mismatch
-     - ``signoff sim build/crossings/crossings.toml ramp_mismatch --corner slow_fast_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/slow_fast_passives/ramp_mismatch``
-     - 0
-     - 8
+.. code-block:: sh
+
+   signoff sim benches/crossings.toml converter --corner slow_fast_passives -j 1 --at iload=0.2 --at temp=-20 --at vin=3.0 --out build/crossings/slow_fast_passives/converter
+   signoff sim benches/crossings.toml enable_low --corner slow_fast_passives -j 1 --out build/crossings/slow_fast_passives/enable_low
+   signoff sim benches/crossings.toml error_amp_loop --corner slow_fast_passives -j 1 --out build/crossings/slow_fast_passives/error_amp_loop
+   signoff sim benches/crossings.toml ea_offset --corner slow_fast_passives -j 1 --out build/crossings/slow_fast_passives/ea_offset
+   signoff sim benches/crossings.toml noise --corner slow_fast_passives -j 1 --out build/crossings/slow_fast_passives/noise
+   signoff sim benches/crossings.toml balance_offset --corner slow_fast_passives -j 1 --out build/crossings/slow_fast_passives/balance_offset
+   signoff sim benches/crossings.toml cmfb_loop --corner slow_fast_passives -j 1 --out build/crossings/slow_fast_passives/cmfb_loop
+   signoff sim benches/crossings.toml ramp_mismatch --corner slow_fast_passives -j 1 --out build/crossings/slow_fast_passives/ramp_mismatch
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Figure
-     - Value
-     - Unit
+   * - Testbench
      - Row
      - Limit
+     - Worst
+     - Unit
+     - Where
      - Status
    * - converter
-     - ramp_top
-     - 0.3915
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - ramp_bottom
-     - 0.087535
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - ramp1_phase
-     - 0.090259
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - ramp2_phase
-     - 0.24166
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vth2_phase
-     - 0.29596
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vc_run
-     - 0.29209
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - sw_run
-     - 1.4554
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - il_run
-     - 0.34639
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - ramp_span
-     - 0.30396
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vc_measured
-     - 0.24215
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - d2_measured
-     - 1
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vout_mean
-     - 1.2085
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vout_pp
-     - 0.0050375
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vcf_mean
-     - 1.4956
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vcf_early
-     - 1.4962
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vcf_late
-     - 1.4958
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - pvin
-     - 0.31941
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - pctl
-     - 0.00029877
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - ictl
-     - -0.00027665
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vout_first
-     - 1.2052
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vout_last
-     - 1.2076
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vcf_first
-     - 1.5091
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vcf_last
-     - 1.5063
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vin_mean
-     - 2.9883
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - cfp_mean
-     - 2.0925
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - cfn_mean
-     - 0.59693
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vout_error_mv
-     - 8.523
+     - regulation_tt
+     - at least -12, at most 12
+     - 7.063
      - mV
+     - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
+     - met on the schematic
+   * - converter
      - regulation
-     - -24 to 24
-     - met
-   * - converter
-     - ripple_mvpp
-     - 5.0375
+     - at least -24, at most 24
+     - 7.063
      - mV
+     - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
+     - met on the schematic
+   * - converter
+     - vcf_error
+     - at least -100, at most 100
+     - -3.773
+     - mV
+     - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
+     - met on the schematic
+   * - converter
      - ripple
      - at most 10
-     - met
-   * - converter
-     - ripple_mvpp
-     - 5.0375
+     - 4.1758
      - mV
-     - ripple_stretch (stretch)
+     - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
+     - met on the schematic
+   * - converter
+     - ripple_stretch
      - at most 5
-     - missed
-   * - converter
-     - vcf_error_mv
-     - -4.379
+     - 4.1758
      - mV
-     -
-     -
-     - no row here
+     - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
+     - met on the schematic (stretch)
    * - converter
-     - vcf_drift_mv
-     - -0.376
-     - mV
-     -
-     -
-     - no row here
-   * - converter
-     - efficiency_pct
-     - 76.529
+     - efficiency
+     - at least 75
+     - 77.077
      - \%
-     -
-     -
-     - no row here
+     - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
+     - met on the schematic
    * - converter
-     - stored_w
-     - 0.0038757
-     - W
-     -
-     -
-     - no row here
+     - efficiency_stretch
+     - at least 80
+     - 77.077
+     - \%
+     - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
+     - missed on the schematic (stretch)
    * - converter
-     - control_current_ma
-     - 0.29211
+     - control_current
+     - at most 1
+     - 0.29228
      - mA
-     -
-     -
-     - no row here
+     - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
+     - met on the schematic
    * - converter
-     - divider_ma
-     - 0.015466
-     - mA
-     -
-     -
-     - no row here
-   * - converter
-     - q1_vds_peak_v
-     - 2.6448
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q1_vgs_peak_v
-     - 1.6464
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q2_vds_peak_v
-     - 2.7099
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q2_vgs_peak_v
-     - 1.7957
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q3_vds_peak_v
-     - 1.6031
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q3_vgs_peak_v
-     - 1.8936
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q4_vds_peak_v
-     - 1.8386
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q4_vgs_peak_v
-     - 1.4065
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - switch_vds_peak_v
-     - 2.7099
-     - V
-     - switch_vds_stress (stretch, bounded by a goal)
+     - switch_vds_stress
      - at most 3
-     - met
+     - 2.6764
+     - V
+     - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
+     - met on the schematic (stretch)
    * - converter
-     - switch_vgs_peak_v
-     - 1.8936
-     - V
-     - switch_vgs_stress (stretch, bounded by a goal)
+     - switch_vgs_stress
      - at most 3
-     - met
-   * - enable_low
-     - q1_fall
-     - 1.8187
-     -
-     -
-     -
-     - no row here
-   * - enable_low
-     - q2_fall
-     - 2.0574
-     -
-     -
-     -
-     - no row here
-   * - enable_low
-     - q3_fall
-     - 2.4302
-     -
-     -
-     -
-     - no row here
-   * - enable_low
-     - q4_fall
-     - 0.83628
-     -
-     -
-     -
-     - no row here
-   * - enable_low
-     - q1_vds_v
-     - 1.3049
+     - 1.8979
      - V
+     - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
+     - met on the schematic (stretch)
+   * - converter
+     - regulation_slow_hot
+     - at least -24, at most 24
+     - 7.063
+     - mV
+     - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
+     - met on the schematic
+   * - converter
+     - vcf_error_slow_hot
+     - at least -100, at most 100
+     - -3.773
+     - mV
+     - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
+     - met on the schematic
+   * - converter
+     - ripple_slow_hot
+     - at most 10
+     - 4.1758
+     - mV
+     - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
+     - met on the schematic
+   * - converter
+     - switch_vds_slow_hot
+     - at most 3
+     - 2.6764
+     - V
+     - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
+     - met on the schematic
+   * - enable_low
      - enable_low_q1
      - at most 3
-     - met
-   * - enable_low
-     - q2_vds_v
-     - 2.299
+     - 1.305
      - V
+     - slow_fast_passives vin=3.6
+     - met on the schematic
+   * - enable_low
      - enable_low_q2
      - at most 3
-     - met
-   * - enable_low
-     - q3_vds_v
-     - 0.49911
+     - 2.299
      - V
+     - slow_fast_passives vin=3.6
+     - met on the schematic
+   * - enable_low
      - enable_low_q3
      - at most 3
-     - met
-   * - enable_low
-     - q4_vds_v
-     - 0.49522
+     - 0.49919
      - V
+     - slow_fast_passives vin=3.6
+     - met on the schematic
+   * - enable_low
      - enable_low_q4
      - at most 3
-     - met
-   * - enable_low
-     - cfp_v
-     - 2.2951
+     - 0.49513
      - V
-     -
-     -
-     - no row here
-   * - enable_low
-     - cfn_v
-     - 0.49523
-     - V
-     -
-     -
-     - no row here
-   * - enable_low
-     - q1_vds_peak_v
-     - 1.821
-     - V
-     -
-     -
-     - no row here
-   * - enable_low
-     - q2_vds_peak_v
-     - 2.3331
-     - V
-     -
-     -
-     - no row here
-   * - enable_low
-     - q3_vds_peak_v
-     - 2.4302
-     - V
-     -
-     -
-     - no row here
-   * - enable_low
-     - q4_vds_peak_v
-     - 0.83628
-     - V
-     -
-     -
-     - no row here
+     - slow_fast_passives vin=3.6
+     - met on the schematic
    * - error_amp_loop
-     - crossover_hz
-     - 4.0335e+06
-     - Hz
-     -
-     -
-     - no row here
-   * - error_amp_loop
-     - phase_at_crossover
-     - -78.555
-     -
-     -
-     -
-     - no row here
-   * - error_amp_loop
-     - dc_loop_gain
-     - 9.933
-     -
-     -
-     -
-     - no row here
-   * - error_amp_loop
-     - dc_loop_phase
-     - 86.246
-     -
-     -
-     -
-     - no row here
-   * - error_amp_loop
-     - phase_margin_deg
-     - 101.45
-     - deg
      - error_amp_phase_margin
      - at least 45
-     - met
-   * - error_amp_loop
-     - crossover_mhz
-     - 4.0335
-     - MHz
-     -
-     -
-     - no row here
+     - 101.44
+     - deg
+     - slow_fast_passives
+     - met on the schematic
    * - ea_offset
-     - fb_null
-     - 1.2004
-     -
-     -
-     -
-     - no row here
-   * - ea_offset
-     - vc_slope
-     - -300.71
-     -
-     -
-     -
-     - no row here
-   * - ea_offset
-     - vout_offset_mv
-     - 0.444
+     - ea_offset_mismatch
+     - at least -24, at most 24
+     - 7.6887
      - mV
-     - ea_offset_mismatch (3sigma of 30 samples, named for tt, slow and fast)
-     - -24 to 24
-     - met
-   * - ea_offset
-     - fb_gain
-     - 300.71
-     -
-     -
-     -
-     - no row here
+     - slow_fast_passives, 3sigma of 30 samples
+     - met on the schematic
    * - noise
-     - vout_noise_uvrms
+     - output_noise
+     - at most 60
      - 24.039
      - uV
-     - output_noise (named for tt and slow)
-     - at most 60
-     - met
-   * - noise
-     - input_noise_uvrms
-     - 16.026
-     - uV
-     -
-     -
-     - no row here
+     - slow_fast_passives
+     - met on the schematic
    * - balance_offset
-     - vcf_null
-     - 1.5014
-     -
-     -
-     -
-     - no row here
-   * - balance_offset
-     - vd_slope
-     - -1.9346
-     -
-     -
-     -
-     - no row here
-   * - balance_offset
-     - vcf_error_mv
-     - 1.381
+     - vcf_error_mismatch
+     - at least -100, at most 100
+     - -40.321
      - mV
-     - vcf_error_mismatch (3sigma of 30 samples, named for tt, slow and fast)
-     - -100 to 100
-     - met
+     - slow_fast_passives, 3sigma of 30 samples
+     - met on the schematic
    * - balance_offset
-     - vcf_setpoint_error_mv
-     - 1.381
+     - vcf_code_step
+     - at least -50, at most 50
+     - 3.1218
      - mV
-     -
-     -
-     - no row here
-   * - balance_offset
-     - dda_gain
-     - 25.15
-     -
-     -
-     -
-     - no row here
+     - slow_fast_passives code=4
+     - met on the schematic
    * - cmfb_loop
-     - crossover_hz
-     - 2.699e+07
-     - Hz
-     -
-     -
-     - no row here
-   * - cmfb_loop
-     - phase_at_crossover
-     - -114.4
-     -
-     -
-     -
-     - no row here
-   * - cmfb_loop
-     - dc_loop_gain
-     - 4.0121
-     -
-     -
-     -
-     - no row here
-   * - cmfb_loop
-     - dc_loop_phase
-     - -0.010475
-     -
-     -
-     -
-     - no row here
-   * - cmfb_loop
-     - phase_margin_deg
-     - 65.598
-     - deg
      - cmfb_phase_margin
      - at least 50
-     - met
-   * - cmfb_loop
-     - crossover_mhz
-     - 26.99
-     - MHz
-     -
-     -
-     - no row here
+     - 61.936
+     - deg
+     - slow_fast_passives
+     - met on the schematic
    * - ramp_mismatch
-     - width1
-     - 2.8775e-07
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - width2
-     - 2.8811e-07
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - ramp1_early
-     - 0.3398
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - ramp1_late
-     - 0.12052
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - ramp2_early
-     - 0.33963
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - ramp2_late
-     - 0.12036
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - pulse_difference_ns
-     - -0.3553
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - vd_needed_mv
-     - 0.2226
+     - vcf_error_mismatch_loop
+     - at least -100, at most 100
+     - -53.304
      - mV
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - slope_mismatch_pct
-     - 0.0045148
-     - \%
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - vcf_null
-     - 1.5014
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - vcf_loop
-     - 1.5013
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - vcf_error_mv
-     - 1.266
-     - mV
-     - vcf_error_mismatch_loop (3sigma of 30 samples, named for tt, slow and fast)
-     - -100 to 100
-     - met
-   * - ramp_mismatch
-     - vcf_core_error_mv
-     - 1.381
-     - mV
-     -
-     -
-     - no row here
+     - slow_fast_passives, 3sigma of 30 samples
+     - met on the schematic
 
 fast_slow_passives
 ------------------
 
-.. list-table::
-   :header-rows: 1
+The commands, from the project's root with ``.venv/bin`` first on PATH:
 
-   * - Bench
-     - Command
-     - Exit
-     - Wall (s)
-   * - converter
-     - ``signoff sim build/crossings/crossings.toml converter --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --at iload=0.2 --out build/crossings/runs/fast_slow_passives/converter``
-     - 0
-     - 481
-   * - enable_low
-     - ``signoff sim build/crossings/crossings.toml enable_low --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --at vin=3.6 --out build/crossings/runs/fast_slow_passives/enable_low``
-     - 0
-     - 74
-   * - error_amp_loop
-     - ``signoff sim build/crossings/crossings.toml error_amp_loop --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_slow_passives/error_amp_loop``
-     - 0
-     - 1
-   * - ea_offset
-     - ``signoff sim build/crossings/crossings.toml ea_offset --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_slow_passives/ea_offset``
-     - 0
-     - 1
-   * - noise
-     - ``signoff sim build/crossings/crossings.toml noise --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_slow_passives/noise``
-     - 0
-     - 1
-   * - balance_offset
-     - ``signoff sim build/crossings/crossings.toml balance_offset --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_slow_passives/balance_offset``
-     - 0
-     - 2
-   * - cmfb_loop
-     - ``signoff sim build/crossings/crossings.toml cmfb_loop --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_slow_passives/cmfb_loop``
-     - 0
-     - 2
-   * - ramp_mismatch
-     - ``signoff sim build/crossings/crossings.toml ramp_mismatch --corner fast_slow_passives --schematic --samples 0 --seed 1 -j 1 --out build/crossings/runs/fast_slow_passives/ramp_mismatch``
-     - 0
-     - 8
+.. code-block:: sh
+
+   signoff sim benches/crossings.toml converter --corner fast_slow_passives -j 1 --at iload=0.2 --at temp=85 --at vin=3.6 --out build/crossings/fast_slow_passives/converter
+   signoff sim benches/crossings.toml enable_low --corner fast_slow_passives -j 1 --out build/crossings/fast_slow_passives/enable_low
+   signoff sim benches/crossings.toml error_amp_loop --corner fast_slow_passives -j 1 --out build/crossings/fast_slow_passives/error_amp_loop
+   signoff sim benches/crossings.toml ea_offset --corner fast_slow_passives -j 1 --out build/crossings/fast_slow_passives/ea_offset
+   signoff sim benches/crossings.toml noise --corner fast_slow_passives -j 1 --out build/crossings/fast_slow_passives/noise
+   signoff sim benches/crossings.toml balance_offset --corner fast_slow_passives -j 1 --out build/crossings/fast_slow_passives/balance_offset
+   signoff sim benches/crossings.toml cmfb_loop --corner fast_slow_passives -j 1 --out build/crossings/fast_slow_passives/cmfb_loop
+   signoff sim benches/crossings.toml ramp_mismatch --corner fast_slow_passives -j 1 --out build/crossings/fast_slow_passives/ramp_mismatch
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Figure
-     - Value
-     - Unit
+   * - Testbench
      - Row
      - Limit
+     - Worst
+     - Unit
+     - Where
      - Status
    * - converter
-     - ramp_top
-     - 0.50268
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - ramp_bottom
-     - 0.22252
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - ramp1_phase
-     - 0.22522
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - ramp2_phase
-     - 0.36235
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vth2_phase
-     - 0.25681
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vc_run
-     - 0.29934
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - sw_run
-     - 0.72461
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - il_run
-     - 0.053268
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - ramp_span
-     - 0.28016
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vc_measured
-     - 0.35641
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - d2_measured
-     - 0
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vout_mean
-     - 1.197
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vout_pp
-     - 0.0014552
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vcf_mean
-     - 1.8088
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vcf_early
-     - 1.8103
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vcf_late
-     - 1.8074
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - pvin
-     - 0.29132
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - pctl
-     - 0.00042093
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - ictl
-     - -0.0003189
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vout_first
-     - 1.1976
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vout_last
-     - 1.1977
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vcf_first
-     - 1.82
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vcf_last
-     - 1.817
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vin_mean
-     - 3.5911
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - cfp_mean
-     - 2.4074
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - cfn_mean
-     - 0.59867
-     -
-     -
-     -
-     - no row here
-   * - converter
-     - vout_error_mv
-     - -3.018
+     - regulation_tt
+     - at least -12, at most 12
+     - -4.395
      - mV
-     - regulation_slow_hot (named for slow)
-     - -24 to 24
-     - met
+     - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
+     - met on the schematic
    * - converter
-     - vout_error_mv
-     - -3.018
-     - mV
      - regulation
-     - -24 to 24
-     - met
-   * - converter
-     - ripple_mvpp
-     - 1.4552
+     - at least -24, at most 24
+     - -4.395
      - mV
-     - ripple_slow_hot (named for slow)
-     - at most 10
-     - met
+     - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
+     - met on the schematic
    * - converter
-     - ripple_mvpp
-     - 1.4552
+     - vcf_error
+     - at least -100, at most 100
+     - 10.409
      - mV
+     - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
+     - met on the schematic
+   * - converter
      - ripple
      - at most 10
-     - met
-   * - converter
-     - ripple_mvpp
-     - 1.4552
+     - 2.3864
      - mV
-     - ripple_stretch (stretch)
+     - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
+     - met on the schematic
+   * - converter
+     - ripple_stretch
      - at most 5
-     - met
-   * - converter
-     - vcf_error_mv
-     - 8.759
+     - 2.3864
      - mV
-     - vcf_error_slow_hot (named for slow)
-     - -100 to 100
-     - met
+     - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
+     - met on the schematic (stretch)
    * - converter
-     - vcf_drift_mv
-     - -2.923
-     - mV
-     -
-     -
-     - no row here
-   * - converter
-     - efficiency_pct
-     - 81.463
+     - efficiency
+     - at least 75
+     - 81.884
      - \%
-     -
-     -
-     - no row here
+     - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
+     - met on the schematic
    * - converter
-     - stored_w
-     - -0.0021313
-     - W
-     -
-     -
-     - no row here
+     - efficiency_stretch
+     - at least 80
+     - 81.884
+     - \%
+     - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
+     - met on the schematic (stretch)
    * - converter
-     - control_current_ma
-     - 0.33344
+     - control_current
+     - at most 1
+     - 0.33341
      - mA
-     -
-     -
-     - no row here
+     - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
+     - met on the schematic
    * - converter
-     - divider_ma
-     - 0.014543
-     - mA
-     -
-     -
-     - no row here
-   * - converter
-     - q1_vds_peak_v
-     - 2.6856
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q1_vgs_peak_v
-     - 1.9141
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q2_vds_peak_v
-     - 2.7173
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q2_vgs_peak_v
-     - 2.0006
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q3_vds_peak_v
-     - 2.0265
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q3_vgs_peak_v
-     - 2.3354
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q4_vds_peak_v
-     - 2.2106
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - q4_vgs_peak_v
-     - 1.7181
-     - V
-     -
-     -
-     - no row here
-   * - converter
-     - switch_vds_peak_v
-     - 2.7173
-     - V
-     - switch_vds_stress (stretch, bounded by a goal)
+     - switch_vds_stress
      - at most 3
-     - met
+     - 2.7204
+     - V
+     - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
+     - met on the schematic (stretch)
    * - converter
-     - switch_vds_peak_v
-     - 2.7173
-     - V
-     - switch_vds_slow_hot (named for slow)
+     - switch_vgs_stress
      - at most 3
-     - met
+     - 2.3379
+     - V
+     - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
+     - met on the schematic (stretch)
    * - converter
-     - switch_vgs_peak_v
-     - 2.3354
-     - V
-     - switch_vgs_stress (stretch, bounded by a goal)
+     - regulation_slow_hot
+     - at least -24, at most 24
+     - -4.395
+     - mV
+     - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
+     - met on the schematic
+   * - converter
+     - vcf_error_slow_hot
+     - at least -100, at most 100
+     - 10.409
+     - mV
+     - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
+     - met on the schematic
+   * - converter
+     - ripple_slow_hot
+     - at most 10
+     - 2.3864
+     - mV
+     - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
+     - met on the schematic
+   * - converter
+     - switch_vds_slow_hot
      - at most 3
-     - met
-   * - enable_low
-     - q1_fall
-     - 1.8059
-     -
-     -
-     -
-     - no row here
-   * - enable_low
-     - q2_fall
-     - 2.1037
-     -
-     -
-     -
-     - no row here
-   * - enable_low
-     - q3_fall
-     - 2.4238
-     -
-     -
-     -
-     - no row here
-   * - enable_low
-     - q4_fall
-     - 0.92112
-     -
-     -
-     -
-     - no row here
-   * - enable_low
-     - q1_vds_v
-     - 1.4685
+     - 2.7204
      - V
+     - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
+     - met on the schematic
+   * - enable_low
      - enable_low_q1
      - at most 3
-     - met
-   * - enable_low
-     - q2_vds_v
-     - 2.14
+     - 1.4685
      - V
+     - fast_slow_passives vin=3.6
+     - met on the schematic
+   * - enable_low
      - enable_low_q2
      - at most 3
-     - met
-   * - enable_low
-     - q3_vds_v
-     - 0.3402
+     - 2.14
      - V
+     - fast_slow_passives vin=3.6
+     - met on the schematic
+   * - enable_low
      - enable_low_q3
      - at most 3
-     - met
-   * - enable_low
-     - q4_vds_v
-     - 0.33163
+     - 0.34019
      - V
+     - fast_slow_passives vin=3.6
+     - met on the schematic
+   * - enable_low
      - enable_low_q4
      - at most 3
-     - met
-   * - enable_low
-     - cfp_v
-     - 2.1314
+     - 0.33159
      - V
-     -
-     -
-     - no row here
-   * - enable_low
-     - cfn_v
-     - 0.33163
-     - V
-     -
-     -
-     - no row here
-   * - enable_low
-     - q1_vds_peak_v
-     - 1.8102
-     - V
-     -
-     -
-     - no row here
-   * - enable_low
-     - q2_vds_peak_v
-     - 2.199
-     - V
-     -
-     -
-     - no row here
-   * - enable_low
-     - q3_vds_peak_v
-     - 2.4238
-     - V
-     -
-     -
-     - no row here
-   * - enable_low
-     - q4_vds_peak_v
-     - 0.92112
-     - V
-     -
-     -
-     - no row here
+     - fast_slow_passives vin=3.6
+     - met on the schematic
    * - error_amp_loop
-     - crossover_hz
-     - 2.8966e+06
-     - Hz
-     -
-     -
-     - no row here
-   * - error_amp_loop
-     - phase_at_crossover
-     - -72.999
-     -
-     -
-     -
-     - no row here
-   * - error_amp_loop
-     - dc_loop_gain
-     - 16.412
-     -
-     -
-     -
-     - no row here
-   * - error_amp_loop
-     - dc_loop_phase
-     - 84.304
-     -
-     -
-     -
-     - no row here
-   * - error_amp_loop
-     - phase_margin_deg
-     - 107
-     - deg
      - error_amp_phase_margin
      - at least 45
-     - met
-   * - error_amp_loop
-     - crossover_mhz
-     - 2.8966
-     - MHz
-     -
-     -
-     - no row here
+     - 107
+     - deg
+     - fast_slow_passives
+     - met on the schematic
    * - ea_offset
-     - fb_null
-     - 1.2008
-     -
-     -
-     -
-     - no row here
-   * - ea_offset
-     - vc_slope
-     - -326.2
-     -
-     -
-     -
-     - no row here
-   * - ea_offset
-     - vout_offset_mv
-     - 0.822
+     - ea_offset_mismatch
+     - at least -24, at most 24
+     - 8.1448
      - mV
-     - ea_offset_mismatch (3sigma of 30 samples, named for tt, slow and fast)
-     - -24 to 24
-     - met
-   * - ea_offset
-     - fb_gain
-     - 326.2
-     -
-     -
-     -
-     - no row here
+     - fast_slow_passives, 3sigma of 30 samples
+     - met on the schematic
    * - noise
-     - vout_noise_uvrms
+     - output_noise
+     - at most 60
      - 28.611
      - uV
-     - output_noise (named for tt and slow)
-     - at most 60
-     - met
-   * - noise
-     - input_noise_uvrms
-     - 19.074
-     - uV
-     -
-     -
-     - no row here
+     - fast_slow_passives
+     - met on the schematic
    * - balance_offset
-     - vcf_null
-     - 1.8126
-     -
-     -
-     -
-     - no row here
-   * - balance_offset
-     - vd_slope
-     - -1.9929
-     -
-     -
-     -
-     - no row here
-   * - balance_offset
-     - vcf_error_mv
-     - 12.646
+     - vcf_error_mismatch
+     - at least -100, at most 100
+     - 55.242
      - mV
-     - vcf_error_mismatch (3sigma of 30 samples, named for tt, slow and fast)
-     - -100 to 100
-     - met
+     - fast_slow_passives, 3sigma of 30 samples
+     - met on the schematic
    * - balance_offset
-     - vcf_setpoint_error_mv
-     - 12.646
+     - vcf_code_step
+     - at least -50, at most 50
+     - 15.628
      - mV
-     -
-     -
-     - no row here
-   * - balance_offset
-     - dda_gain
-     - 25.908
-     -
-     -
-     -
-     - no row here
+     - fast_slow_passives code=4
+     - met on the schematic
    * - cmfb_loop
-     - crossover_hz
-     - 2.2561e+07
-     - Hz
-     -
-     -
-     - no row here
-   * - cmfb_loop
-     - phase_at_crossover
-     - -112.06
-     -
-     -
-     -
-     - no row here
-   * - cmfb_loop
-     - dc_loop_gain
-     - 3.3225
-     -
-     -
-     -
-     - no row here
-   * - cmfb_loop
-     - dc_loop_phase
-     - -0.0095577
-     -
-     -
-     -
-     - no row here
-   * - cmfb_loop
-     - phase_margin_deg
-     - 67.94
-     - deg
      - cmfb_phase_margin
      - at least 50
-     - met
-   * - cmfb_loop
-     - crossover_mhz
-     - 22.561
-     - MHz
-     -
-     -
-     - no row here
+     - 61.614
+     - deg
+     - fast_slow_passives
+     - met on the schematic
    * - ramp_mismatch
-     - width1
-     - 4.302e-08
+     - vcf_error_mismatch_loop
+     - at least -100, at most 100
      -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - width2
-     - 4.4361e-08
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - ramp1_early
-     - 0.45012
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - ramp1_late
-     - 0.25285
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - ramp2_early
-     - 0.44989
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - ramp2_late
-     - 0.25216
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - pulse_difference_ns
-     - -1.341
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - vd_needed_mv
-     - 0.75667
      - mV
      -
-     -
-     - no row here
-   * - ramp_mismatch
-     - slope_mismatch_pct
-     - -0.23955
-     - \%
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - vcf_null
-     - 1.8126
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - vcf_loop
-     - 1.8123
-     -
-     -
-     -
-     - no row here
-   * - ramp_mismatch
-     - vcf_error_mv
-     - 12.262
-     - mV
-     - vcf_error_mismatch_loop (3sigma of 30 samples, named for tt, slow and fast)
-     - -100 to 100
-     - met
-   * - ramp_mismatch
-     - vcf_core_error_mv
-     - 12.642
-     - mV
-     -
-     -
-     - no row here
+     - not measured
+
+Rows that were not measured, with signoff's reason:
+
+- ramp_mismatch vcf_error_mismatch_loop: 3 of 30 runs gave no value: at fast_slow_passives sample 11, ngspice: Error: meas failed due to missing token in; see build/crossings/fast_slow_passives/ramp_mismatch/spec/ramp_mismatch/fast_slow_passives_sample_11/run.log

@@ -89,6 +89,41 @@ CMFB margin without the wire estimate
 Routing spines at the edge
    In the first floorplan every net that reached more than one routing channel ran to a Metal4 spine at the left edge. VTH1 and VTH2 then carried 134 fF each and y1 and y2 up to 176 fF, five to seven times the estimates, behind the 426 kOhm second-stage loads. Each spine now sits near the middle of its net's pins, and the second stage, output stage and CMFB pair sit beside the y1 and y2 ends of the 820 um loads, for about 15 fF on VTH1 and VTH2 and 22 to 24 fF on y1 and y2.
 
+Modes around steady switching
+-----------------------------
+
+The figures here come from signoff sim runs of the committed mode benches (enable_stop, clock_loss, power_up, release) on the schematic, and from decks outside the benches where said. The design review's section on the safe modes holds what the reviewer found.
+
+All four switches reset at once
+   The first disable reset every shifter together for 100 ns while RUN blocked every set. In the enable_stop run at tt it turned Q3 on and left Q2 on, shorting CF for 240 ns. Q4 had gone off with the inductor current still flowing, CFN fell 0.9 V below PGND, and a reset leg of the flying domain, which pulls toward PGND, then lifted its latch instead of resetting it (the mechanism of review row 26). RUN low now first gates the commands, so the normal commutations put Q3 and Q4 on, and the flying-domain shifters are reset before Q4.
+
+Turn-off on fixed delays
+   The next version ran the windows on fixed delays from RUN (Q1 to Q3 from 30 ns, Q4 from 60 ns). In the clock_loss run at tt the watchdog's RUN fall came while D2's falling edge held D1's latch, so D1's forced fall reached the stage 26 ns late. Window 1 then began inside D1's dead time, and Q4 was reset while the refresh window after that D1 edge still held Q2's reset leg. CFN fell to -1.1 V and Q2 came back on, alone with Q1, Q3 and Q4 off, until the clock returned. The sequence now starts only when both commands and their dead-time chains are low and the refresh window is over, so its first step waits for any commutation in flight. The first delay of 960 um of rppd had also come out at 45 ns and not 30 ns (103.5 ns to all four off at tt), so the delays are now 640 and 320 um.
+
+Commutation cut off by RUN
+   RUN also gated the set of Q1 and Q2 (review row 33.2). An EN fall 0.5 to 4 ns after a D1 rising edge let that edge reset Q4 and then blocked the set of Q1, so both stayed off, CFN fell below PGND inside the refresh window, and Q2 came on with RUN low (13 ns at tt, 23 ns at slow, in the reviewer's power-stage decks). RUN now gates only the commands, so a commutation that has started finishes.
+
+EN glitch inside the sequence
+   An EN low pulse of 40 to 60 ns let RUN return while Q4's reset was still held, so the next D1 pulse lost its Q4 set, and at slow Q2 and Q3 were on together for 10.5 ns (review row 33.1). Once the sequence has started, the stage now holds its own RUN low until the last window ends, about 150 ns.
+
+Switch stress at power-up
+   With EN low and everything empty, VIN rising to 3.6 V in 10 us puts 3.15 V (tt), 3.10 V (slow) and 3.28 V (fast) across Q1. An empty CF carries both plates together, and Q3's body diode holds CFN within a diode drop of SW, which the empty output holds at 0 V, so Q1 blocks VIN less a diode drop. Half of the CFN snubber was moved to VIN to lift the plates, and the peak did not move (3.18 V in a run of the VIN-first order at tt), which is how the clamp was found. The change was taken out. Lifting the plates needs charge into CF through that path at the rate VIN rises, which no bias of the stage can give, so the row stays open (``signoff/pending``) until the CF precharge of the start-up path can show what it can do.
+
+Soft start by ramping the summing node
+   A first soft start held a third input device beside the SUMG device at VREF during the hold and let it fall on a capacitor riding on SUM, so the loop raised SUM from the output's level to VREF. In an averaged converter deck around the transistor amplifier (outside the benches) the output overshot by 37 to 105 mV and dipped 0.11 to 0.2 V after release. A moving SUM draws the Type III network's C1 current through the top resistor, which puts the output about 120 mV ahead of its ramp, and holding VC at AGND had emptied the integrator, so VC took 2 to 3 us to come back. The amplifier now injects a current into SUM that keeps SUM at VREF, held during the hold by the first stage's own loop, and C1 is cut off from VC so that it keeps its state. In the same averaged deck the output rose from 0.8 V without overshoot (10 mV at slow) and settled within 1 % in 17.8 us.
+
+Injection too weak for an empty output
+   With 30 kOhm and a 2 um device the injected current stopped at 5.4 to 6.6 uA, because the gate cannot go below the input pair's tail, where 8 uA holds SUM at VREF with the output at 0 V (review row 33.4). The resistor is now 15 kOhm and the device 4 um wide.
+
+Watchdog at the operating point
+   With no clock edge in an operating point, the missing-clock timers sat at VCTL and LOST held RUN low for the first 259 ns of every converter run. benches/settled.inc now holds both timers at 0 V. The timer's source was first a copy of the Schmitt reference device. When a returning edge emptied the timer from VCTL it pulled IBIAS down by 6 mV and shortened the first pulse by up to 3 ns, so the source now has a quarter of that gate area (block decks of the ramp, outside the benches).
+
+Clock resume on the step grid
+   The first clock_loss run stopped with "timestep too small" at 2.1 us, where the clock resumed while the stage sat idle. That time is 8750 maximum steps of 0.24 ns, the grid problem that the converter testbenches met at the clock corners (below). The resume is now at 2.11 us, and top.inc says to keep such times off the grid.
+
+Stress and recovery after a lost clock
+   In the clock_loss run at tt both phases stayed on from the D1 rise until the watchdog tripped, about 200 ns after the first missing edge, and the commutation that RUN low then forced on D2 put 3.097 V on Q2 at the higher inductor current. After each restart the output kept falling with the load for microseconds: in a copy of that run with the amplifier's nodes saved (outside the benches), VC came back to only 0.24 V where 0.29 V holds 200 mA, and 2.5 us after the second restart the output was 78 mV low. A 600 ns watchdog with a soft start twice as fast was tried next, and its run stopped with "timestep too small" at 4.92 us, so both changes were taken back. Both rows are open in ``signoff/pending``.
+
 Converter testbenches
 ---------------------
 

@@ -252,23 +252,23 @@ The converter as it first met every binding row at three corners was reviewed wi
    * - 33
      - EN gates only the set side of the shifters, and the resets come only from falling D edges. At tt, 3.3 V and 100 mA with CLK stopped low and then EN low, the gates, the inductor current and VOUT did not change.
      - serious
-     - Not fixed yet. A level-driven disable is needed, with VC held at the zero-duty end while EN is low.
-     - Nothing yet. Listed in ``signoff/pending`` as ``enable_stop``.
+     - RUN (EN and no missing clock) now gates both commands low, and a turn-off sequence then resets Q1, Q2 and Q3 and last Q4 through held resets of their shifters, with every set blocked, whatever D1, D2 and CLK do. The error amplifier holds VC at AGND while RUN is low (design notes, Modes around steady switching). A reviewer with no part in the change read it first (below).
+     - ``enable_stop_off_time``, ``enable_stop_vout_peak`` and ``enable_stop_vds_peak`` at every corner (CLK stopped high so that both phases are on, then EN low at 200 mA).
    * - 34
      - With no clock edge both ramps fall to 0 V, both comparators stay high and the blanking never starts, so both phases run at 100 % duty. In the same case the inductor current rose from 0.11 to 0.79 A and VOUT passed 1.27 V, rising about 70 mV/us.
      - serious
-     - Not fixed yet. A clock-independent maximum on-time or a missing-clock detector must end both pulses within a period.
-     - Nothing yet. ``clock_loss`` in ``signoff/pending``.
+     - Each ramp has a watchdog timer that its reset empties. About 700 ns after the last edge it raises LOST, which forces BLANK (so the comparator holds D low) and takes RUN low, so the stage turns off and the amplifier holds. The next edge clears it within 2 to 5 ns.
+     - ``clock_loss_off_time`` (at most one period from the first missing edge), ``clock_loss_vout_peak``, ``clock_loss_vds_peak`` and ``clock_loss_regulation`` at every corner.
    * - 35
      - The shifters' cascode gate is the Q4 reservoir, which starts empty, so the latches come up in any state. At tt with EN low, CF, COUT and both reservoirs empty, VIN rising to 3.6 V in 100 us and CLK low, Q1 and Q2 came up on and VOUT peaked at 2.87 V.
      - serious
-     - Not fixed yet. The cascodes and the latches' power-on state must come from a rail that exists with VIN.
-     - Nothing yet. ``power_up`` in ``signoff/pending``.
+     - The cascode gate is now VIN/2 from its own divider, each shifter latch has a capacitor from p to its high rail and from q to its low rail so that it powers up off, and VCTL rising with RUN low runs the turn-off sequence. With EN low the output stays at 0.4 mV. The stress with CF empty is not met (design notes, Switch stress at power-up).
+     - ``power_up_vout_peak`` at every corner. ``power_up_vds_peak`` is open in ``signoff/pending`` (3.10 to 3.28 V).
    * - 36
      - Nothing holds VC while the loop is open, so it winds up with EN low, and on release both phases run at the 90 % blanking limit for an estimated 4 to 6 us (0.3 to 0.4 V of overshoot, an estimate from the slew rates of row 34, not simulated).
      - serious
-     - Not fixed yet. A soft start and VC held with EN low.
-     - Nothing yet. ``release`` in ``signoff/pending``.
+     - VC is held at AGND with RUN low, the integrator capacitor is cut off so that it keeps its state, and a current into SUM, held by the first stage's own loop, keeps SUM at VREF whatever the output is. After release that current falls off and the output ramps up from where it stands (design notes, Soft start by ramping the summing node).
+     - ``release_vout_peak``, ``release_settling`` and ``load_release_settling`` at every corner.
    * - 37
      - The edge collision at D = 0.5 is not confined to the slow corner. At an operating point that no corner visits, with devices other than slow, the converter settled near D = 0.5 and Q2 passed 2.9 V four times in its window, peaking at 3.147 V.
      - serious
@@ -277,13 +277,63 @@ The converter as it first met every binding row at three corners was reviewed wi
    * - 38
      - Code 111 puts VCF at 64/114 VIN, 2.02 V at 3.6 V. At ss, 1.08 V, -20 C, VIN 3.6 V and 200 mA, in a 2.5 us window, Q2 peaked at 2.997 V and Q3's Vgs at 2.57 V, and the stress rows run at code 000 only.
      - serious
-     - Not fixed yet. A converter row at code 111, or the usable codes limited at high VIN.
-     - Nothing yet. ``top_code_stress`` in ``signoff/pending``.
+     - A converter row at code 111, VIN 3.6 V and 200 mA. It is met without limiting the codes (2.94 V at tt in a signoff sim run of the schematic).
+     - ``top_code_vds_stress`` and ``top_code_vgs_stress`` at every corner.
    * - 39
      - ``scripts/crossings.py`` judges the crossing figures against the rows with its own code, where ``signoff sim`` already judges every row at a given corner.
      - minor
-     - Not changed yet. ``make crossings`` is to call ``signoff sim`` on a crossing configuration outside ``signoff/`` and build its record from signoff's own tables.
-     - ``crossings_judge`` in ``signoff/pending``.
+     - ``make crossings`` now calls ``signoff sim`` for each block's shortest bench at each crossing of ``benches/crossings.toml``, a configuration outside ``signoff/`` that includes the project's, and ``scripts/crossing_record.py`` formats signoff's own tables into the record. The project's judging code and its tests are gone.
+     - signoff itself, in ``doc/crossings.rst``.
+
+Review of the safe modes
+------------------------
+
+The changes for rows 33 to 36 were read by a reviewer who had no part in them, before the mode benches were settled. The reviewer read the diffs of the power stage, the ramp and the error amplifier with the new benches, and ran power-stage decks (the stage with the board's package, CF, inductor and output, D1, D2, EN and LOST from sources through 1 kOhm) for 23 EN cases at tt and the worst at slow and fast, two 4 us idle decks with EN low, and decks of the amplifier alone and of the amplifier around an averaged stage at tt. No whole converter transient and none of the project's benches were run in the review. In every single EN fall all four switches were off within 49 ns (tt), 39 ns (fast) and 69 ns (slow) with no pair overlapping, nothing came on over 4 us of EN low with D1 and D2 still pulsing, and VC kept its range (1.155 V top at tt against 1.172 V before). The findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33.1
+     - An EN low pulse of 40 to 60 ns while D1 was high let RUN return while Q4's reset was still held, so the next D1 pulse lost its Q4 set and CFN sat 0.6 to 1.2 V below PGND. At slow Q2 came on beside Q3 for 10.5 ns, shorting CF, and Q2 reached 3.34 to 3.39 V at tt and 3.65 V at fast.
+     - serious
+     - Once the turn-off sequence has started, the stage holds its own RUN low until the last window ends (about 150 ns). The reviewer's decks rerun on the changed stage (40 and 60 ns pulses at slow and fast, 40 ns at tt) had no overlap and at most 2.80 V of Vds.
+     - The reviewer's decks only. No bench of the sign-off makes an EN glitch.
+   * - 33.2
+     - An EN fall 0.5 to 4 ns after a D1 rising edge let that edge reset Q4, and RUN then blocked the set of Q1, so both stayed off. CFN fell below PGND inside the refresh window and Q2 came on with RUN low, from 122 to 135 ns at tt and for up to 23 ns at slow.
+     - serious
+     - RUN now gates only the commands, so a commutation that has started finishes, and the turn-off sequence starts only once both commands and their dead-time chains are low and the refresh window is over. The reviewer's decks rerun on the changed stage (EN 0.5 and 4 ns after the edge at slow, 0.5 ns at tt) turned every switch off within 69 ns (slow) and 49 ns (tt), with at most 2.49 V of Vds.
+     - ``enable_stop`` and ``clock_loss`` at every corner, and the reviewer's decks.
+   * - 33.3
+     - VC restarts from the integrator state held in C1. After a long hold (the open switch leaks 1.66 nA at fast and 85 C, which moves C1 by 0.1 V in about 2.5 ms), or at the first release after power-up with the output charged, that state is stale. In the averaged decks at tt a release at 1.16 V and 200 mA took the output to 0.918 V and the inductor current to -0.50 A.
+     - serious
+     - Not fixed yet. VC and C1 should be preset to the duty that matches the output while RUN is low.
+     - Nothing yet. ``stale_integrator_release`` in ``signoff/pending``; ``release`` starts from the state of a 20 us hold.
+   * - 33.4
+     - The injected current stopped at 5.4 uA (slow), 6.1 uA (tt) and 6.6 uA (fast), because its gate cannot go below the input pair's tail, and 8 uA holds an empty output. From 0 V, VC went to 1.13 V within 0.2 us at tt and the averaged inductor current peaked at 0.93 A.
+     - serious
+     - The injection resistor went from 30 to 15 kOhm and its device from 2 to 4 um.
+     - The averaged decks of the design notes. The full start-up from empty is not yet a bench.
+   * - 33.5
+     - Every disable now leaves Q1 and Q4 off, which lets the Q1 reservoir's refresh pair drain the reservoir into CFN. VIN - vres1 rose from 1.72 to 1.94 V at tt and from 1.86 to 2.34 V at fast within 1 us, and CFN floated to 0.75 V.
+     - minor
+     - Not fixed yet. The refresh pair should be cut while RUN is low.
+     - ``enable_low_refresh`` in ``signoff/pending``.
+   * - 33.6
+     - With -0.2 A in the inductor when EN fell, Q4 reached 2.74 V (tt) and Q3 2.81 V (fast), and row 33.3 can drive -0.5 A.
+     - minor
+     - Not fixed yet. An ``enable_stop`` case with negative current.
+     - ``enable_stop_negative_current`` in ``signoff/pending``.
+   * - 33.7
+     - Power-up and the watchdog were read, not run. With CF empty both plates rise together and Q3's body diode holds CFN near SW, so Q1 takes VIN less a diode drop. The watchdog's timing has no mismatch run.
+     - minor
+     - The power-up stress is open (design notes, Switch stress at power-up). The timer's spread under mismatch is not run.
+     - ``power_up_vds_peak`` in ``signoff/pending``.
 
 Review of the commutation order
 -------------------------------

@@ -60,6 +60,10 @@ def ramps():
     nodes = {"ramp1": "ramp1_start", "ramp2": "ramp2_start"}
     for ramp in ("xramp1", "xramp2"):
         nodes |= {f"{ramp}.q": "0", f"{ramp}.qb": "vdd"}
+    # The missing-clock timers as the last edges left them. In the operating point no edge has come, so
+    # the timers sat at VCTL and LOST held RUN low for the first 259 ns.
+    for ramp in ("xramp1", "xramp2"):
+        nodes[f"{ramp}.timer"] = "0"
     return nodes
 
 

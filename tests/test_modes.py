@@ -1,0 +1,139 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import post  # noqa: E402
+
+
+def write(path, time, *columns):
+    rows = np.column_stack([value for column in columns for value in (time, column)])
+    np.savetxt(path, rows)
+    return path
+
+
+def printed(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def step_down(time, level, at):
+    return np.where(time < at, level, 0.0)
+
+
+@pytest.mark.parametrize("first, second", [(50e-9, 80e-9), (80e-9, 50e-9)])
+def test_turn_off_time_waits_for_the_last_switch(first, second):
+    time = np.linspace(0, 1e-6, 10001)
+    signals = [step_down(time, -1.6, 0.2e-6 + first), step_down(time, 1.6, 0.2e-6 + second)]
+    off = measure.turn_off_time(time, signals, 0.2e-6, 1e-6, 0.3)
+    assert off == pytest.approx(80e-9, abs=0.2e-9)
+
+
+def test_turn_off_time_counts_a_switch_that_comes_back_on():
+    time = np.linspace(0, 1e-6, 10001)
+    signal = step_down(time, 1.6, 0.25e-6) + np.where((time > 0.5e-6) & (time < 0.6e-6), 1.6, 0.0)
+    assert measure.turn_off_time(time, [signal], 0.2e-6, 1e-6, 0.3) == pytest.approx(0.4e-6, abs=0.2e-9)
+
+
+def test_turn_off_time_of_a_switch_still_on_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.turn_off_time(time, [np.full_like(time, 1.6)], 0.2e-6, 1e-6, 0.3)
+
+
+def enable_stop_waves(time, enable_fall, q1_off, q3_off):
+    vctl = np.full_like(time, 1.2)
+    enable = np.where(time < enable_fall, 1.2, 0.0)
+    vout = 1.2 + 0.03 * np.exp(-((time - 1.5e-6) / 50e-9) ** 2)
+    vgs = [step_down(time, -1.6, q1_off), np.zeros_like(time), step_down(time, 1.6, q3_off), np.zeros_like(time)]
+    vds = [np.full_like(time, 1.6), -2.9 * np.exp(-((time - 1.4e-6) / 5e-9) ** 2), np.full_like(time, 0.4),
+           np.full_like(time, 1.6)]
+    return [enable, vctl, vout] + vgs + vds
+
+
+@pytest.mark.parametrize("q1_off, q3_off", [(1.35e-6, 1.37e-6), (1.37e-6, 1.35e-6)])
+def test_enable_stop_figures(tmp_path, capsys, q1_off, q3_off):
+    time = np.linspace(0, 1.8e-6, 18001)
+    write(tmp_path / "enable_stop.txt", time, *enable_stop_waves(time, 1.3e-6, q1_off, q3_off))
+    assert post.main(["enable_stop", "--folder", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert figures["off_time_ns"] == pytest.approx(70, abs=0.3)
+    assert figures["vout_peak_v"] == pytest.approx(1.23, abs=1e-3)
+    assert figures["switch_vds_peak_v"] == pytest.approx(2.9, abs=1e-3)
+
+
+def test_enable_stop_without_an_enable_edge_fails(tmp_path):
+    time = np.linspace(0, 1.8e-6, 1801)
+    write(tmp_path / "enable_stop.txt", time, *enable_stop_waves(time, 2e-6, 1.35e-6, 1.37e-6))
+    assert post.main(["enable_stop", "--folder", str(tmp_path)]) == 1
+
+
+def test_enable_stop_missing_or_short_file_fails(tmp_path):
+    assert post.main(["enable_stop", "--folder", str(tmp_path)]) == 1
+    time = np.linspace(0, 1.8e-6, 1801)
+    write(tmp_path / "enable_stop.txt", time, *enable_stop_waves(time, 1.3e-6, 1.35e-6, 1.37e-6)[:10])
+    assert post.main(["enable_stop", "--folder", str(tmp_path)]) == 1
+
+
+def clock_loss_waves(time, delays):
+    """2 MHz clock stopped high at 1.1 us and low at 3.4 us, each for 1 us; Q1 stays on for the given delay
+    after the first missed edge of each stop (1.255 us and 3.505 us) and comes back at each resume."""
+    vctl = np.full_like(time, 1.2)
+    clock = np.where(((time - 5e-9) % 500e-9) < 250e-9, 1.2, 0.0)
+    gate = np.where(((time > 1.1e-6) & (time < 2.1e-6)) | ((time > 3.4e-6) & (time < 4.4e-6)), 0.0, 1.0)
+    on = np.ones_like(time, dtype=bool)
+    for missed, delay, stop, resume in ((1.255e-6, delays[0], 1.1e-6, 2.1e-6), (3.505e-6, delays[1], 3.4e-6, 4.4e-6)):
+        on &= ~((time >= missed + delay) & (time < resume))
+    q1_vgs = np.where(on, -1.6, 0.0)
+    vout = 1.2 + 0.004 * np.sin(2 * np.pi * time / 500e-9)
+    vds = [np.full_like(time, 2.0)] * 4
+    return [clock, gate, vctl, vout, q1_vgs, np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)] + vds
+
+
+@pytest.mark.parametrize("delays", [(300e-9, 200e-9), (200e-9, 300e-9)])
+def test_clock_loss_takes_the_worst_stop(tmp_path, capsys, delays):
+    time = np.linspace(0, 6.9e-6, 69001)
+    write(tmp_path / "clock_loss.txt", time, *clock_loss_waves(time, delays))
+    assert post.main(["clock_loss", "--folder", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert figures["off_after_missing_edge_ns"] == pytest.approx(300, abs=0.3)
+    assert figures["vout_error_mv"] == pytest.approx(0, abs=0.1)
+    assert figures["switch_vds_peak_v"] == pytest.approx(2.0)
+
+
+def test_clock_loss_switch_never_off_fails(tmp_path):
+    time = np.linspace(0, 6.9e-6, 6901)
+    waves = clock_loss_waves(time, (300e-9, 200e-9))
+    waves[4] = np.full_like(time, -1.6)
+    write(tmp_path / "clock_loss.txt", time, *waves)
+    assert post.main(["clock_loss", "--folder", str(tmp_path)]) == 1
+
+
+def test_release_figures(tmp_path, capsys):
+    time = np.linspace(0, 18e-6, 18001)
+    vctl = np.full_like(time, 1.2)
+    enable = np.where(time < 0.5e-6, 0.0, 1.2)
+    vout = np.clip(0.8 + 0.05e6 * (time - 0.5e-6), 0.8, 1.2)
+    after = np.clip(time - 10.5e-6, 0, None)
+    vout = vout + 0.02 * (after / 0.5e-6) * np.exp(1 - after / 0.5e-6)
+    iload = np.interp(time, [0, 10.5e-6, 11.5e-6, 18e-6], [0.2, 0.2, 0.03, 0.03])
+    write(tmp_path / "release.txt", time, enable, vctl, vout, iload)
+    assert post.main(["release", "--folder", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    # 0.8 V to within 12 mV of 1.2 V at 50 mV/us
+    assert figures["settle_us"] == pytest.approx(0.388 / 0.05, rel=0.01)
+    assert figures["load_release_overshoot_mv"] == pytest.approx(20, rel=0.01)
+    assert figures["vout_peak_v"] == pytest.approx(1.22, abs=1e-3)
+    # 0.02 x e^(1 - x) = 0.012 past the peak at x = 2.377, with x in units of 0.5 us; the step is found
+    # 1 % into the load's fall, 10 ns after it starts
+    assert figures["load_release_settle_us"] == pytest.approx(1.1885 - 0.01, rel=0.005)
+
+
+def test_release_without_enable_fails(tmp_path):
+    time = np.linspace(0, 18e-6, 1801)
+    flat = np.full_like(time, 1.2)
+    iload = np.interp(time, [0, 10.5e-6, 11.5e-6, 18e-6], [0.2, 0.2, 0.03, 0.03])
+    write(tmp_path / "release.txt", time, flat, flat, flat, iload)
+    assert post.main(["release", "--folder", str(tmp_path)]) == 1

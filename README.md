@@ -113,11 +113,13 @@ That run took 232.8 CPU-minutes of ngspice over 388 runs, and `make test` took 3
 | FB | 1.2 V | output sense, Kelvin to COUT |
 | VREF | 0.8 V | reference input |
 | IBIAS | 10 uA | bias current, sunk from the pin |
-| CLK | 2 MHz, VCTL logic | the two ramps reset on its two edges |
-| CODE[2:0] | VCTL logic | CF set-point |
-| EN | VCTL logic | low turns all four switches off |
+| CLK | 2 MHz, VCTL logic | the two ramps reset on its two edges; with no edge for about 700 ns the stage turns off as with EN low and restarts at the next edge |
+| CODE[2:0] | VCTL logic | CF set-point; code 111 is not cleared for use at the top of the input range (see below) |
+| EN | VCTL logic | low turns all four switches off within 100 ns, holds VC at zero duty, and on release the output ramps up from where it stands |
 
-The loop sets VCF = VIN - VT, and `vt_string` makes VT = VIN (57 - k)/114 for code k, so VCF = VIN (57 + k)/114. Code 000 gives VIN/2 and each step adds VIN/114 (29 mV at 3.3 V). These are design values, and the DC balance bench checks code 100 (row `vcf_code_step`).
+The switches stay off whenever RUN is low, that is with EN low or with the clock missing. RUN low first takes both phases' commands low, so that the normal commutations put Q3 and Q4 on, then resets Q1, Q2 and Q3 and last Q4, and holds every set off. The stage then sits with all four switches off, the inductor current dies out through the body diodes, and the output is left to the load. The error amplifier holds VC at AGND while RUN is low and keeps its integrator's state, and a current that it injects into its summing node keeps the loop balanced at the present output. When RUN returns, that current falls off and the output ramps back to 1.2 V at about 40 mV/us with no overshoot. Without a clock the watchdog in each ramp turns the stage off about 700 ns after the last edge (200 to 235 ns after the first missing one), and the next edge restarts it. At power-up the shifters' cascodes come from a VIN/2 divider and each shifter latch comes up off, so with EN low every switch stays off from the first volt of VIN, whichever of VIN and VCTL comes first, and VCTL rising with EN low runs the same turn-off sequence. With CF and the output empty, Q1 still blocks VIN less a diode drop while VIN rises, 3.1 to 3.3 V at 3.6 V, which is over the 3.0 V stress limit and open in `signoff/pending` (design notes, Switch stress at power-up).
+
+The loop sets VCF = VIN - VT, and `vt_string` makes VT = VIN (57 - k)/114 for code k, so VCF = VIN (57 + k)/114. Code 000 gives VIN/2 and each step adds VIN/114 (29 mV at 3.3 V). These are design values, and the DC balance bench checks code 100 (row `vcf_code_step`). At code 111 and VIN 3.6 V, Q2 and Q3 block VCF (2.02 V) plus a diode drop plus ringing, and the largest abs(Vds) read 3.002 V at slow against the 3.0 V limit (2.94 V at tt, 2.92 V at fast), so code 111 is not cleared for use at 3.6 V. Code 111 at lower inputs has not been run. The code selection logic is to keep it out of use there, and until then the row stands open in `signoff/pending`.
 
 | CODE | VCF at VIN = 3.3 V |
 |---|---|
