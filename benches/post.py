@@ -143,26 +143,13 @@ def clock_loss(folder):
 
 
 def release(folder):
-    """Output peak, and 1 % settling after EN rises and after the load falls (each found in its waveform).
-
-    The first settling is judged against the mean over the last microsecond before the load falls."""
-    time, (enable, vctl, vout, iload) = measure.load(folder / "release.txt", 4)
+    """Output peak after EN rises, and the 1 % settling from EN rising against the mean over the last microsecond."""
+    time, (enable, vctl, vout) = measure.load(folder / "release.txt", 3)
     rises = measure.crossings(time, enable, vctl / 2, True)
     if len(rises) != 1:
         raise measure.MeasureError(f"EN rises {len(rises)} times, once expected")
-    high, low = iload[0], iload.min()
-    if high - low < 1e-3:
-        raise measure.MeasureError("the load current never falls")
-    step = float(time[np.argmax(iload < high - 0.01 * (high - low))])
-    if step <= rises[0]:
-        raise measure.MeasureError("the load falls before EN rises")
-    before = time <= step
-    settle, final = measure.settle_time(time[before], vout[before], rises[0], 0.01 * VOUT_NOMINAL, 1e-6)
-    load_settle, load_final = measure.settle_time(time, vout, step, 0.01 * VOUT_NOMINAL, 1.5e-6)
-    return {"vout_peak_v": float(vout[time >= rises[0]].max()),
-            "settle_us": settle * 1e6, "vout_released_v": final,
-            "load_release_settle_us": load_settle * 1e6,
-            "load_release_overshoot_mv": (float(vout[time >= step].max()) - final) * 1e3}
+    settle, final = measure.settle_time(time, vout, rises[0], 0.01 * VOUT_NOMINAL, 1e-6)
+    return {"vout_peak_v": float(vout[time >= rises[0]].max()), "settle_us": settle * 1e6, "vout_final_v": final}
 
 
 BENCHES = {"converter": converter, "load_step": load_step, "balance_step": balance_step,

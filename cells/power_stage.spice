@@ -217,8 +217,8 @@ xrun enb LOST1 LOST2 RUN VCTL AGND power_stage_nor3
 * Turn-off sequence
 * RUN low first takes both commands low, so that the normal commutations put Q3 and Q4 on and the inductor
 * current freewheels with CFN at PGND. Once that has settled (about 30 ns, and never while a command or
-* the refresh window after a D1 edge is still running), Q1, Q2 and Q3 are reset for about 15 ns and Q3
-* can no longer be set, and then Q4 is reset for about 100 ns and can no longer be set. Q4 goes last
+* the refresh window after a D1 edge is still running), Q1, Q2 and Q3 are reset and Q3 can no longer be
+* set, and once the inductor current has died, Q4 is reset for about 100 ns and can no longer be set. Q4 goes last
 * because the current then pulls CFN a diode below PGND, and a shifter leg of the flying domain held on in
 * that state lifts its latch instead of resetting it. Two first tries, with all four reset at once and
 * with fixed delays alone, turned Q3 or Q2 back on that way and shorted CF. A sequence once started runs
@@ -235,7 +235,20 @@ xquiet2 d2e d2dd quiet2 VCTL AGND power_stage_nor2
 xquiet quiet1 quiet2 busyd VCTL AGND power_stage_nand2
 xready off1 hold waitn VCTL AGND power_stage_nand2
 xstep1 busyd waitn step1 VCTL AGND power_stage_nor2
-xstep2 step1 step2 step2n VCTL AGND power_stage_delay length=320e-6
+* Q4 is reset only once the inductor current has died out of Q3's body diode, that is once SW is back
+* above about -0.5 V. With Q4 reset while the current still flowed, CFN sat 1.1 V below PGND for hundreds
+* of ns, the off legs of the flying shifters (gates at 0 V, sources dragged below PGND through the
+* cascodes) conducted into both latch nodes, and at fast Q2 and Q3 came on together for 600 ns.
+xdetn det PGND SW PGND sg13_hv_nmos w=2u l=0.45u ng=1
+* about 1 uA of pull-up
+xdetp det AGND VCTL VCTL sg13_lv_pmos w=0.5u l=20u ng=1
+xdet1 det detb VCTL AGND power_stage_inv
+xcdet1 detb AGND cap_cmim w=5.5e-6 l=5.5e-6
+xdet2 detb settled VCTL AGND power_stage_inv
+xcdet2 settled AGND cap_cmim w=5.5e-6 l=5.5e-6
+xstep1q step1 settled step1qn VCTL AGND power_stage_nand2
+xstep1qi step1qn step1q VCTL AGND power_stage_inv
+xstep2 step1q step2 step2n VCTL AGND power_stage_delay length=320e-6
 xstep3 step2 step3 step3n VCTL AGND power_stage_delay length=3200e-6
 xoffw1 step1 step2n offb1 VCTL AGND power_stage_nand2
 xoffw2 step2 step3n offb2 VCTL AGND power_stage_nand2

@@ -121,6 +121,9 @@ Watchdog at the operating point
 Clock resume on the step grid
    The first clock_loss run stopped with "timestep too small" at 2.1 us, where the clock resumed while the stage sat idle. That time is 8750 maximum steps of 0.24 ns, the grid problem that the converter testbenches met at the clock corners (below). The resume is now at 2.11 us, and top.inc says to keep such times off the grid.
 
+Flying shifters with CFN below PGND
+   With Q4 reset about 45 ns after RUN fell, the inductor current went on through the body diodes of Q4 and Q3, and CFN sat 1.1 V below PGND until it died. In the clock_loss run at fast both flying latches then went to mid-rail, and Q2 and Q3 were on together for 600 ns, shorting CF. A copy of that run with the shifter nodes saved (outside the benches) showed why: the leg sources follow the latch nodes below PGND through the cascodes, so every off leg, whose gate sits at 0 V, conducts into its latch node, on both sides at once. Q4 is now reset only once a detector on SW (an hv NMOS with its gate on PGND) sees SW back above about -0.5 V, so CFN stays at PGND while the current dies. The cost is the 100 ns turn-off of Q4: in the enable_stop runs at 200 mA, Q1 to Q3 are off within about 25 ns and Q4 after 286 ns (tt) and 292 ns (fast). Shifter legs that block reverse current would allow both, and are not built.
+
 Stress and recovery after a lost clock
    In the clock_loss run at tt both phases stayed on from the D1 rise until the watchdog tripped, about 200 ns after the first missing edge, and the commutation that RUN low then forced on D2 put 3.097 V on Q2 at the higher inductor current. After each restart the output kept falling with the load for microseconds: in a copy of that run with the amplifier's nodes saved (outside the benches), VC came back to only 0.24 V where 0.29 V holds 200 mA, and 2.5 us after the second restart the output was 78 mV low. A 600 ns watchdog with a soft start twice as fast was tried next, and its run stopped with "timestep too small" at 4.92 us, so both changes were taken back. Both rows are open in ``signoff/pending``.
 

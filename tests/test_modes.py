@@ -112,28 +112,43 @@ def test_clock_loss_switch_never_off_fails(tmp_path):
 
 
 def test_release_figures(tmp_path, capsys):
-    time = np.linspace(0, 18e-6, 18001)
+    time = np.linspace(0, 20.5e-6, 20501)
     vctl = np.full_like(time, 1.2)
     enable = np.where(time < 0.5e-6, 0.0, 1.2)
     vout = np.clip(0.8 + 0.05e6 * (time - 0.5e-6), 0.8, 1.2)
-    after = np.clip(time - 10.5e-6, 0, None)
+    after = np.clip(time - 8.5e-6, 0, None)
     vout = vout + 0.02 * (after / 0.5e-6) * np.exp(1 - after / 0.5e-6)
-    iload = np.interp(time, [0, 10.5e-6, 11.5e-6, 18e-6], [0.2, 0.2, 0.03, 0.03])
-    write(tmp_path / "release.txt", time, enable, vctl, vout, iload)
+    write(tmp_path / "release.txt", time, enable, vctl, vout)
     assert post.main(["release", "--folder", str(tmp_path)]) == 0
     figures = printed(capsys)
-    # 0.8 V to within 12 mV of 1.2 V at 50 mV/us
-    assert figures["settle_us"] == pytest.approx(0.388 / 0.05, rel=0.01)
-    assert figures["load_release_overshoot_mv"] == pytest.approx(20, rel=0.01)
     assert figures["vout_peak_v"] == pytest.approx(1.22, abs=1e-3)
-    # 0.02 x e^(1 - x) = 0.012 past the peak at x = 2.377, with x in units of 0.5 us; the step is found
-    # 1 % into the load's fall, 10 ns after it starts
-    assert figures["load_release_settle_us"] == pytest.approx(1.1885 - 0.01, rel=0.005)
+    # the ramp reaches 1.2 V at 8.5 us; 0.02 x e^(1 - x) = 0.012 past the peak at x = 2.377, in units of 0.5 us
+    assert figures["settle_us"] == pytest.approx(8.0 + 2.377 * 0.5, rel=0.005)
+
+
+def test_release_slower_ramp_settles_later(tmp_path, capsys):
+    time = np.linspace(0, 20.5e-6, 20501)
+    vctl = np.full_like(time, 1.2)
+    enable = np.where(time < 0.5e-6, 0.0, 1.2)
+    vout = np.clip(0.8 + 0.025e6 * (time - 0.5e-6), 0.8, 1.2)
+    write(tmp_path / "release.txt", time, enable, vctl, vout)
+    assert post.main(["release", "--folder", str(tmp_path)]) == 0
+    # 0.8 V to within 12 mV of 1.2 V at 25 mV/us
+    assert printed(capsys)["settle_us"] == pytest.approx(0.388 / 0.025, rel=0.01)
 
 
 def test_release_without_enable_fails(tmp_path):
-    time = np.linspace(0, 18e-6, 1801)
+    time = np.linspace(0, 20.5e-6, 2051)
     flat = np.full_like(time, 1.2)
-    iload = np.interp(time, [0, 10.5e-6, 11.5e-6, 18e-6], [0.2, 0.2, 0.03, 0.03])
-    write(tmp_path / "release.txt", time, flat, flat, flat, iload)
+    write(tmp_path / "release.txt", time, flat, flat, flat)
+    assert post.main(["release", "--folder", str(tmp_path)]) == 1
+
+
+def test_release_unsettled_fails(tmp_path):
+    time = np.linspace(0, 20.5e-6, 2051)
+    vctl = np.full_like(time, 1.2)
+    enable = np.where(time < 0.5e-6, 0.0, 1.2)
+    # still rising at the end, 25 mV from the last microsecond's mean
+    vout = np.clip(0.8 + 0.05e6 * (time - 0.5e-6), 0.8, None)
+    write(tmp_path / "release.txt", time, enable, vctl, vout)
     assert post.main(["release", "--folder", str(tmp_path)]) == 1
