@@ -252,13 +252,13 @@ The converter as it first met every binding row at three corners was reviewed wi
    * - 33
      - EN gates only the set side of the shifters, and the resets come only from falling D edges. At tt, 3.3 V and 100 mA with CLK stopped low and then EN low, the gates, the inductor current and VOUT did not change.
      - serious
-     - RUN (EN and no missing clock) now gates both commands low, and a turn-off sequence then resets Q1, Q2 and Q3 and last Q4 through held resets of their shifters, with every set blocked, whatever D1, D2 and CLK do. The error amplifier holds VC at AGND while RUN is low (design notes, Modes around steady switching). A reviewer with no part in the change read it first (below).
-     - ``enable_stop_off_time``, ``enable_stop_vout_peak`` and ``enable_stop_vds_peak`` at every corner (CLK stopped high so that both phases are on, then EN low at 200 mA).
+     - RUN (EN and no missing clock) now gates both commands low, and a turn-off sequence then resets Q1, Q2 and Q3, and Q4 once the inductor current has died, through held resets of their shifters, with every set blocked, whatever D1, D2 and CLK do. The error amplifier holds VC at AGND while RUN is low (design notes, Modes around steady switching). A reviewer with no part in the change read it first (below). Q4's wait misses the 100 ns (286 ns at tt and 200 mA).
+     - ``enable_stop_vout_peak`` and ``enable_stop_vds_peak`` at every corner (CLK stopped high so that both phases are on, then EN low at 200 mA). ``enable_stop_off_time`` is open in ``signoff/pending``.
    * - 34
      - With no clock edge both ramps fall to 0 V, both comparators stay high and the blanking never starts, so both phases run at 100 % duty. In the same case the inductor current rose from 0.11 to 0.79 A and VOUT passed 1.27 V, rising about 70 mV/us.
      - serious
      - Each ramp has a watchdog timer that its reset empties. About 700 ns after the last edge it raises LOST, which forces BLANK (so the comparator holds D low) and takes RUN low, so the stage turns off and the amplifier holds. The next edge clears it within 2 to 5 ns.
-     - ``clock_loss_off_time`` (at most one period from the first missing edge), ``clock_loss_vout_peak``, ``clock_loss_vds_peak`` and ``clock_loss_regulation`` at every corner.
+     - ``clock_loss_vout_peak`` at every corner. ``clock_loss_off_time`` (643 to 660 ns with Q4's wait), ``clock_loss_vds_peak`` (up to 3.14 V at fast) and ``clock_loss_regulation`` (about -75 mV 2.5 us after the restart) are open in ``signoff/pending``.
    * - 35
      - The shifters' cascode gate is the Q4 reservoir, which starts empty, so the latches come up in any state. At tt with EN low, CF, COUT and both reservoirs empty, VIN rising to 3.6 V in 100 us and CLK low, Q1 and Q2 came up on and VOUT peaked at 2.87 V.
      - serious
@@ -268,7 +268,7 @@ The converter as it first met every binding row at three corners was reviewed wi
      - Nothing holds VC while the loop is open, so it winds up with EN low, and on release both phases run at the 90 % blanking limit for an estimated 4 to 6 us (0.3 to 0.4 V of overshoot, an estimate from the slew rates of row 34, not simulated).
      - serious
      - VC is held at AGND with RUN low, the integrator capacitor is cut off so that it keeps its state, and a current into SUM, held by the first stage's own loop, keeps SUM at VREF whatever the output is. After release that current falls off and the output ramps up from where it stands (design notes, Soft start by ramping the summing node).
-     - ``release_vout_peak``, ``release_settling`` and ``load_release_settling`` at every corner.
+     - ``release_vout_peak`` and ``release_settling`` at every corner. The load release is not built yet (``load_release`` in ``signoff/pending``).
    * - 37
      - The edge collision at D = 0.5 is not confined to the slow corner. At an operating point that no corner visits, with devices other than slow, the converter settled near D = 0.5 and Q2 passed 2.9 V four times in its window, peaking at 3.147 V.
      - serious
@@ -302,12 +302,12 @@ The changes for rows 33 to 36 were read by a reviewer who had no part in them, b
    * - 33.1
      - An EN low pulse of 40 to 60 ns while D1 was high let RUN return while Q4's reset was still held, so the next D1 pulse lost its Q4 set and CFN sat 0.6 to 1.2 V below PGND. At slow Q2 came on beside Q3 for 10.5 ns, shorting CF, and Q2 reached 3.34 to 3.39 V at tt and 3.65 V at fast.
      - serious
-     - Once the turn-off sequence has started, the stage holds its own RUN low until the last window ends (about 150 ns). The reviewer's decks rerun on the changed stage (40 and 60 ns pulses at slow and fast, 40 ns at tt) had no overlap and at most 2.80 V of Vds.
+     - Once the turn-off sequence has started, the stage holds its own RUN low until the last window ends (about 150 ns). The reviewer's decks rerun on the changed stage, before Q4 came to wait for the inductor current (40 and 60 ns pulses at slow and fast, 40 ns at tt), had no overlap and at most 2.80 V of Vds.
      - The reviewer's decks only. No bench of the sign-off makes an EN glitch.
    * - 33.2
      - An EN fall 0.5 to 4 ns after a D1 rising edge let that edge reset Q4, and RUN then blocked the set of Q1, so both stayed off. CFN fell below PGND inside the refresh window and Q2 came on with RUN low, from 122 to 135 ns at tt and for up to 23 ns at slow.
      - serious
-     - RUN now gates only the commands, so a commutation that has started finishes, and the turn-off sequence starts only once both commands and their dead-time chains are low and the refresh window is over. The reviewer's decks rerun on the changed stage (EN 0.5 and 4 ns after the edge at slow, 0.5 ns at tt) turned every switch off within 69 ns (slow) and 49 ns (tt), with at most 2.49 V of Vds.
+     - RUN now gates only the commands, so a commutation that has started finishes, and the turn-off sequence starts only once both commands and their dead-time chains are low and the refresh window is over. The reviewer's decks rerun on the same stage (EN 0.5 and 4 ns after the edge at slow, 0.5 ns at tt) turned every switch off within 69 ns (slow) and 49 ns (tt), with at most 2.49 V of Vds.
      - ``enable_stop`` and ``clock_loss`` at every corner, and the reviewer's decks.
    * - 33.3
      - VC restarts from the integrator state held in C1. After a long hold (the open switch leaks 1.66 nA at fast and 85 C, which moves C1 by 0.1 V in about 2.5 ms), or at the first release after power-up with the output charged, that state is stale. In the averaged decks at tt a release at 1.16 V and 200 mA took the output to 0.918 V and the inductor current to -0.50 A.
