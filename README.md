@@ -100,6 +100,8 @@ Open, and listed in `signoff/pending`: the behavioural model, the code selection
 
 ### Cost of the sign-off
 
+The whole run of commit 90731e2, which added the mode benches, did not pass: its three `release` runs hit signoff's 30-minute time-out under the load of the whole run, `make test` took 72 minutes 10 seconds, and its CPU time could not be summed. The release bench now asks for 60 minutes, which has not been run yet. The figures below are those of commit 3b86cbe.
+
 That run took 232.8 CPU-minutes of ngspice over 388 runs, and `make test` took 34 minutes 25 seconds on 8 cores. The wall time is inside its 40 minutes; the CPU time is over its goal of 200 CPU-minutes, and the cost is listed in `signoff/pending`. The ten converter runs cost 7.8 to 9.6 minutes each (86.1 in all), the three load steps 22.7 to 24.6 (71.8), the three balance steps 16.9 to 19.3 (53.6), the 90 samples of `ramp_mismatch` 11.5, and everything else 9.8. Two earlier whole runs of the same sources, on commits that were lost before they landed (ac10d88 and 32920c4), gave the same figure in every row but took 268.2 CPU-minutes and 40 minutes 4 seconds, and 241.0 CPU-minutes and 35 minutes 7 seconds: the CPU time of one deck moves by about 15 % with the load of the machine (a converter run at slow and 200 mA took 6.6 CPU-minutes with four other runs beside it and 10.4 in the run of ac10d88). Against commit 71a1e4e (213.0 CPU-minutes, 33 minutes) the new mismatch row over the ramps and comparators adds about 11 CPU-minutes, and the transients cost more since the power stage's commutation order came in, by a part that the load of the machine blurs. Each transient simulates a two-period first run (1 us) and then 7 us (converter), 20 us (load step) or 15 us (balance step), and a period holds at least 2083 points at the 0.24 ns maximum step and about 1200 more in its edge events. The whole runs so far took 706 CPU-minutes (first circuit), 221, 270 (after the duty limit and the shifter refresh), 213 and 202 (71a1e4e and 300b124, the same circuits), and 241, 268 and now 233 (the same sources). `.ci/run` prints both figures at its end, the CPU time summed from the `rusage` lines of every run log by `scripts/ngspice_cost.py`.
 
 ## Pins
