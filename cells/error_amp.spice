@@ -55,7 +55,8 @@ xinp stage1 VREF tail AGND sg13_lv_nmos w=20u l=2u ng=4
 * The first stage then closes a loop of its own through xinj, a current into SUM that holds SUM at VREF
 * whatever the output is, so at release the loop starts with no error from where the output stands.
 * After release xrise charges the held gate at about 17 mV/us and the current falls off along its
-* source resistor (15 kOhm), raising the output at about 50 mV/us to regulation, with xinj off from then on.
+* source resistor (15 kOhm), raising the output at 25 to 35 mV/us from 0.8 V (release runs) to regulation,
+* with xinj off from then on.
 * The integrator's capacitor is cut off with VC, so at release VC returns to where it was before the hold.
 * Ramping SUM itself, as a first try did, drew the Type III's C1 current through the top leg and put the
 * output 90 mV over 1.2 V.
