@@ -152,8 +152,22 @@ def release(folder):
     return {"vout_peak_v": float(vout[time >= rises[0]].max()), "settle_us": settle * 1e6, "vout_final_v": final}
 
 
+def load_release(folder):
+    """Output peak and 1 % settling after the load falls; the release is found in the load current."""
+    time, (vout, iload) = measure.load(folder / "load_release.txt", 2)
+    high, low = iload[0], iload.min()
+    if high - low < 1e-3:
+        raise measure.MeasureError("the load current never falls")
+    event = float(time[np.argmax(iload < high - 0.01 * (high - low))])
+    rise, before = measure.undershoot(time, -vout, event, 2e-6)
+    settle, final = measure.settle_time(time, vout, event, 0.01 * VOUT_NOMINAL, 2e-6)
+    return {"vout_peak_v": float(vout[time >= event].max()), "overshoot_mv": rise * 1e3,
+            "settle_us": settle * 1e6, "vout_before_v": -before, "vout_final_v": final}
+
+
 BENCHES = {"converter": converter, "load_step": load_step, "balance_step": balance_step,
-           "enable_stop": enable_stop, "clock_loss": clock_loss, "release": release}
+           "enable_stop": enable_stop, "clock_loss": clock_loss, "release": release,
+           "load_release": load_release}
 
 
 def main(argv=None):

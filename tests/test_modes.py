@@ -152,3 +152,47 @@ def test_release_unsettled_fails(tmp_path):
     vout = np.clip(0.8 + 0.05e6 * (time - 0.5e-6), 0.8, None)
     write(tmp_path / "release.txt", time, enable, vctl, vout)
     assert post.main(["release", "--folder", str(tmp_path)]) == 1
+
+
+def load_release_waves(time, peak_mv, tau):
+    """200 mA falling to 30 mA over 1 us from 2 us; the output rises along x e^(1 - x), x in units of tau,
+    to peak_mv over 1.2 V at x = 1, and comes back."""
+    iload = np.interp(time, [0, 2e-6, 3e-6, time[-1]], [0.2, 0.2, 0.03, 0.03])
+    after = np.clip(time - 2e-6, 0, None) / tau
+    vout = 1.2 + peak_mv * 1e-3 * after * np.exp(1 - after)
+    return vout, iload
+
+
+def test_load_release_figures(tmp_path, capsys):
+    time = np.linspace(0, 14e-6, 14001)
+    write(tmp_path / "load_release.txt", time, *load_release_waves(time, 40, 1e-6))
+    assert post.main(["load_release", "--folder", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert figures["vout_peak_v"] == pytest.approx(1.24, abs=2e-4)
+    assert figures["overshoot_mv"] == pytest.approx(40, abs=0.2)
+    # 40 x e^(1 - x) falls to 12 mV at x = 3.439 (and the final mean is 1.2 V within 0.1 mV)
+    assert figures["settle_us"] == pytest.approx(3.439, abs=0.05)
+
+
+@pytest.mark.parametrize("peak_mv, tau, settle", [(40, 0.5e-6, 1.720), (20, 1e-6, 2.376)])
+def test_load_release_smaller_and_faster(tmp_path, capsys, peak_mv, tau, settle):
+    time = np.linspace(0, 14e-6, 14001)
+    write(tmp_path / "load_release.txt", time, *load_release_waves(time, peak_mv, tau))
+    assert post.main(["load_release", "--folder", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert figures["overshoot_mv"] == pytest.approx(peak_mv, abs=0.2)
+    assert figures["settle_us"] == pytest.approx(settle, abs=0.05)
+
+
+def test_load_release_step_up_fails(tmp_path):
+    # a load that rises, not falls, is not a release
+    time = np.linspace(0, 14e-6, 14001)
+    vout, iload = load_release_waves(time, 40, 1e-6)
+    write(tmp_path / "load_release.txt", time, vout, 0.23 - iload)
+    assert post.main(["load_release", "--folder", str(tmp_path)]) == 1
+
+
+def test_load_release_missing_or_short_file_fails(tmp_path):
+    assert post.main(["load_release", "--folder", str(tmp_path)]) == 1
+    (tmp_path / "load_release.txt").write_text("0 1.2 0\n")
+    assert post.main(["load_release", "--folder", str(tmp_path)]) == 1
