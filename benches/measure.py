@@ -81,6 +81,27 @@ def settle_time(time, value, event, band, final_span):
     return float(crossing - event), final
 
 
+def settle_to(time, value, event, target, band, hold):
+    """Time from event until value stays within band of a given target, and has stayed there for at least
+    hold before the run ends; a value outside the band later than that has not settled."""
+    if band <= 0 or hold <= 0:
+        raise MeasureError("band and hold must be positive")
+    if event >= time[-1] - hold:
+        raise MeasureError(f"event at {event} leaves no hold span in the run")
+    after = time >= event
+    times, values = time[after], value[after]
+    outside = np.abs(values - target) > band
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last == len(times) - 1 or times[last] > time[-1] - hold:
+        raise MeasureError(f"the value is outside {target} +- {band} within {hold} of the end of the run")
+    t0, t1 = times[last], times[last + 1]
+    e0, e1 = abs(values[last] - target) - band, abs(values[last + 1] - target) - band
+    crossing = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
+    return float(crossing - event)
+
+
 def undershoot(time, value, event, before_span):
     """Mean over before_span ending at event, less the lowest value after the event."""
     if event - before_span < time[0] or event >= time[-1]:

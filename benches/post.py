@@ -143,13 +143,18 @@ def clock_loss(folder):
 
 
 def release(folder):
-    """Output peak after EN rises, and the 1 % settling from EN rising against the mean over the last microsecond."""
+    """Output peak after EN rises, and the time from EN rising until the output stays within 1 % of 1.2 V.
+
+    The band is around 1.2 V and not around the run's last values: an overshoot that is still coming back
+    when the run ends would otherwise set the final value itself and pass. The output must have stayed in
+    the band for the last microsecond, so the peak is that of a run that has come back."""
     time, (enable, vctl, vout) = measure.load(folder / "release.txt", 3)
     rises = measure.crossings(time, enable, vctl / 2, True)
     if len(rises) != 1:
         raise measure.MeasureError(f"EN rises {len(rises)} times, once expected")
-    settle, final = measure.settle_time(time, vout, rises[0], 0.01 * VOUT_NOMINAL, 1e-6)
-    return {"vout_peak_v": float(vout[time >= rises[0]].max()), "settle_us": settle * 1e6, "vout_final_v": final}
+    settle = measure.settle_to(time, vout, rises[0], VOUT_NOMINAL, 0.01 * VOUT_NOMINAL, 1e-6)
+    return {"vout_peak_v": float(vout[time >= rises[0]].max()), "settle_us": settle * 1e6,
+            "vout_final_v": measure.mean(time, vout, time[-1] - 1e-6, time[-1])}
 
 
 def load_release(folder):

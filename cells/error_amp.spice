@@ -54,10 +54,11 @@ xinp stage1 VREF tail AGND sg13_lv_nmos w=20u l=2u ng=4
 * While RUN is low the second stage is cut off at its drain and VC is held at AGND, so the duty is zero.
 * The first stage then closes a loop of its own through xinj, a current into SUM that holds SUM at VREF
 * whatever the output is, so at release the loop starts with no error from where the output stands.
-* After release xrise charges the held gate at about 34 mV/us and the current falls off along its
-* source resistor (15 kOhm), raising the output from 0.8 V to regulation at up to 47 mV/us (release run at
-* tt), about 0.7 A in the inductor at 200 mA, with xinj off from then on. At half that charge rate the
-* output rose at 25 to 35 mV/us and took 16.5 us to reach 1.191 V at tt, near the 20 us settling limit.
+* After release xrise charges the held gate at about 17 mV/us and the current falls off along its
+* source resistor (15 kOhm), raising the output from 0.8 V to regulation at 25 to 35 mV/us (release runs),
+* with xinj off from then on. Twice that charge rate overshot: the inductor then carries 0.5 A over the
+* load, the integrator C1 winds up by the duty that this takes, and it can only come back through the top
+* resistor with the output above 1.2 V (design notes, Faster soft start).
 * The integrator's capacitor is cut off with VC, so at release VC returns to where it was before the hold.
 * Ramping SUM itself, as a first try did, drew the Type III's C1 current through the top leg and put the
 * output 90 mV over 1.2 V.
@@ -70,9 +71,9 @@ xtrackp stage1 RUN softg VCTL sg13_lv_pmos w=2u l=0.13u ng=1
 * and a 2u device the current stopped at 5.4 uA (slow) to 6.6 uA (fast).
 xrinj VCTL injs AGND rppd w=0.5e-6 l=29.5e-6
 xinj SUM softg injs VCTL sg13_lv_pmos w=4u l=1u ng=1
-* 10 pF to VCTL, and about 340 nA from one long device on the IBIAS gate
+* 10 pF to VCTL, and about 170 nA from one long device on the IBIAS gate
 xcsoft softg VCTL cap_cmim w=81e-6 l=81e-6
-xrise softg IBIAS VCTL VCTL sg13_lv_pmos w=2u l=30u ng=1
+xrise softg IBIAS VCTL VCTL sg13_lv_pmos w=1u l=30u ng=1
 
 * PMOS load near weak inversion to leave headroom for the pair (gm/ID 12 at L 2u, 0.41 uA/um, sg13_lv_pmos table)
 xload1 mirror mirror VCTL VCTL sg13_lv_pmos w=40u l=2u ng=4

@@ -74,8 +74,8 @@ so it should not be edited by hand.
 Runs
 ----
 
-The circuits are those of commit 32fa747. These files under cells and benches had uncommitted changes and were run as they stood: ``benches/crossings.toml``.
-The 32 runs took 22.2 min of wall time, and would take 62.5 min one after another.
+The circuits are those of commit 6c8d492. The work tree had no uncommitted changes under cells or benches.
+The 40 runs took 75.7 min of wall time, and would take 200.3 min one after another.
 The exit status is that of ``signoff sim``, which is 0 only when every run completed and every binding
 row was met. A missed stretch row does not change it.
 
@@ -93,13 +93,31 @@ row was met. A missed stretch row does not change it.
      - Wall (s)
    * - slow_hot
      - converter
+     - 0
+     - 16
+     - 15
+     - 0
      - 1
-     - 14
-     - 12
+     - 0
+     - 1855
+   * - slow_hot
+     - enable_stop
+     - 1
+     - 3
+     - 2
+     - 1
+     - 0
+     - 0
+     - 307
+   * - slow_hot
+     - power_up
+     - 1
+     - 2
      - 1
      - 1
      - 0
-     - 478
+     - 0
+     - 186
    * - slow_hot
      - enable_low
      - 0
@@ -108,7 +126,7 @@ row was met. A missed stretch row does not change it.
      - 0
      - 0
      - 0
-     - 81
+     - 130
    * - slow_hot
      - error_amp_loop
      - 0
@@ -126,7 +144,7 @@ row was met. A missed stretch row does not change it.
      - 0
      - 0
      - 0
-     - 17
+     - 28
    * - slow_hot
      - noise
      - 0
@@ -135,7 +153,7 @@ row was met. A missed stretch row does not change it.
      - 0
      - 0
      - 0
-     - 3
+     - 4
    * - slow_hot
      - balance_offset
      - 0
@@ -144,152 +162,8 @@ row was met. A missed stretch row does not change it.
      - 0
      - 0
      - 0
-     - 35
+     - 50
    * - slow_hot
-     - cmfb_loop
-     - 0
-     - 1
-     - 1
-     - 0
-     - 0
-     - 0
-     - 3
-   * - slow_hot
-     - ramp_mismatch
-     - 0
-     - 1
-     - 1
-     - 0
-     - 0
-     - 0
-     - 211
-   * - fast_hot_low
-     - converter
-     - 0
-     - 14
-     - 13
-     - 0
-     - 1
-     - 0
-     - 487
-   * - fast_hot_low
-     - enable_low
-     - 1
-     - 4
-     - 0
-     - 0
-     - 0
-     - 4
-     - 84
-   * - fast_hot_low
-     - error_amp_loop
-     - 0
-     - 1
-     - 1
-     - 0
-     - 0
-     - 0
-     - 3
-   * - fast_hot_low
-     - ea_offset
-     - 0
-     - 1
-     - 1
-     - 0
-     - 0
-     - 0
-     - 17
-   * - fast_hot_low
-     - noise
-     - 0
-     - 1
-     - 1
-     - 0
-     - 0
-     - 0
-     - 3
-   * - fast_hot_low
-     - balance_offset
-     - 0
-     - 2
-     - 2
-     - 0
-     - 0
-     - 0
-     - 33
-   * - fast_hot_low
-     - cmfb_loop
-     - 0
-     - 1
-     - 1
-     - 0
-     - 0
-     - 0
-     - 3
-   * - fast_hot_low
-     - ramp_mismatch
-     - 1
-     - 1
-     - 0
-     - 0
-     - 0
-     - 1
-     - 252
-   * - slow_fast_passives
-     - converter
-     - 0
-     - 14
-     - 13
-     - 0
-     - 1
-     - 0
-     - 556
-   * - slow_fast_passives
-     - enable_low
-     - 0
-     - 4
-     - 4
-     - 0
-     - 0
-     - 0
-     - 102
-   * - slow_fast_passives
-     - error_amp_loop
-     - 0
-     - 1
-     - 1
-     - 0
-     - 0
-     - 0
-     - 4
-   * - slow_fast_passives
-     - ea_offset
-     - 0
-     - 1
-     - 1
-     - 0
-     - 0
-     - 0
-     - 21
-   * - slow_fast_passives
-     - noise
-     - 0
-     - 1
-     - 1
-     - 0
-     - 0
-     - 0
-     - 4
-   * - slow_fast_passives
-     - balance_offset
-     - 0
-     - 2
-     - 2
-     - 0
-     - 0
-     - 0
-     - 54
-   * - slow_fast_passives
      - cmfb_loop
      - 0
      - 1
@@ -298,7 +172,97 @@ row was met. A missed stretch row does not change it.
      - 0
      - 0
      - 5
-   * - slow_fast_passives
+   * - slow_hot
+     - ramp_mismatch
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - 366
+   * - fast_hot_low
+     - converter
+     - 0
+     - 16
+     - 15
+     - 0
+     - 1
+     - 0
+     - 1811
+   * - fast_hot_low
+     - enable_stop
+     - 1
+     - 3
+     - 2
+     - 1
+     - 0
+     - 0
+     - 307
+   * - fast_hot_low
+     - power_up
+     - 1
+     - 2
+     - 1
+     - 1
+     - 0
+     - 0
+     - 220
+   * - fast_hot_low
+     - enable_low
+     - 0
+     - 4
+     - 4
+     - 0
+     - 0
+     - 0
+     - 141
+   * - fast_hot_low
+     - error_amp_loop
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 3
+   * - fast_hot_low
+     - ea_offset
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 28
+   * - fast_hot_low
+     - noise
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 5
+   * - fast_hot_low
+     - balance_offset
+     - 0
+     - 2
+     - 2
+     - 0
+     - 0
+     - 0
+     - 60
+   * - fast_hot_low
+     - cmfb_loop
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 5
+   * - fast_hot_low
      - ramp_mismatch
      - 0
      - 1
@@ -306,16 +270,124 @@ row was met. A missed stretch row does not change it.
      - 0
      - 0
      - 0
-     - 268
+     - 366
+   * - slow_fast_passives
+     - converter
+     - 0
+     - 16
+     - 14
+     - 0
+     - 2
+     - 0
+     - 1755
+   * - slow_fast_passives
+     - enable_stop
+     - 1
+     - 3
+     - 2
+     - 1
+     - 0
+     - 0
+     - 361
+   * - slow_fast_passives
+     - power_up
+     - 1
+     - 2
+     - 1
+     - 1
+     - 0
+     - 0
+     - 216
+   * - slow_fast_passives
+     - enable_low
+     - 0
+     - 4
+     - 4
+     - 0
+     - 0
+     - 0
+     - 148
+   * - slow_fast_passives
+     - error_amp_loop
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 5
+   * - slow_fast_passives
+     - ea_offset
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 36
+   * - slow_fast_passives
+     - noise
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 5
+   * - slow_fast_passives
+     - balance_offset
+     - 0
+     - 2
+     - 2
+     - 0
+     - 0
+     - 0
+     - 70
+   * - slow_fast_passives
+     - cmfb_loop
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 6
+   * - slow_fast_passives
+     - ramp_mismatch
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - 381
    * - fast_slow_passives
      - converter
      - 0
-     - 14
-     - 14
+     - 16
+     - 16
      - 0
      - 0
      - 0
-     - 604
+     - 2068
+   * - fast_slow_passives
+     - enable_stop
+     - 1
+     - 3
+     - 2
+     - 1
+     - 0
+     - 0
+     - 343
+   * - fast_slow_passives
+     - power_up
+     - 1
+     - 2
+     - 1
+     - 1
+     - 0
+     - 0
+     - 177
    * - fast_slow_passives
      - enable_low
      - 0
@@ -324,7 +396,7 @@ row was met. A missed stretch row does not change it.
      - 0
      - 0
      - 0
-     - 110
+     - 131
    * - fast_slow_passives
      - error_amp_loop
      - 0
@@ -360,7 +432,7 @@ row was met. A missed stretch row does not change it.
      - 0
      - 0
      - 0
-     - 40
+     - 41
    * - fast_slow_passives
      - cmfb_loop
      - 0
@@ -369,7 +441,7 @@ row was met. A missed stretch row does not change it.
      - 0
      - 0
      - 0
-     - 5
+     - 4
    * - fast_slow_passives
      - ramp_mismatch
      - 1
@@ -378,7 +450,7 @@ row was met. A missed stretch row does not change it.
      - 0
      - 0
      - 1
-     - 228
+     - 353
 
 slow_hot
 --------
@@ -388,6 +460,8 @@ The commands, from the project's root with ``.venv/bin`` first on PATH:
 .. code-block:: sh
 
    signoff sim benches/crossings.toml converter --corner slow_hot -j 1 --at iload=0.2 --at temp=85 --at vin=3.0 --out build/crossings/slow_hot/converter
+   signoff sim benches/crossings.toml enable_stop --corner slow_hot -j 1 --out build/crossings/slow_hot/enable_stop
+   signoff sim benches/crossings.toml power_up --corner slow_hot -j 1 --out build/crossings/slow_hot/power_up
    signoff sim benches/crossings.toml enable_low --corner slow_hot -j 1 --out build/crossings/slow_hot/enable_low
    signoff sim benches/crossings.toml error_amp_loop --corner slow_hot -j 1 --out build/crossings/slow_hot/error_amp_loop
    signoff sim benches/crossings.toml ea_offset --corner slow_hot -j 1 --out build/crossings/slow_hot/ea_offset
@@ -409,154 +483,203 @@ The commands, from the project's root with ``.venv/bin`` first on PATH:
    * - converter
      - regulation_tt
      - at least -12, at most 12
-     - 3.063
+     - 3.448
      - mV
      - slow_hot iload=0.2 temp=85.0 vin=3.0
      - met on the schematic
    * - converter
      - regulation
      - at least -24, at most 24
-     - 3.063
+     - 3.448
      - mV
      - slow_hot iload=0.2 temp=85.0 vin=3.0
      - met on the schematic
    * - converter
      - vcf_error
      - at least -100, at most 100
-     - -0.956
+     - -0.824
      - mV
      - slow_hot iload=0.2 temp=85.0 vin=3.0
      - met on the schematic
    * - converter
      - ripple
      - at most 10
-     - 1.8391
+     - 2.0626
      - mV
      - slow_hot iload=0.2 temp=85.0 vin=3.0
      - met on the schematic
    * - converter
      - ripple_stretch
      - at most 5
-     - 1.8391
+     - 2.0626
      - mV
      - slow_hot iload=0.2 temp=85.0 vin=3.0
      - met on the schematic (stretch)
    * - converter
      - efficiency
      - at least 75
-     - 70.577
+     - 79.263
      - \%
      - slow_hot iload=0.2 temp=85.0 vin=3.0
-     - missed on the schematic
+     - met on the schematic
    * - converter
      - efficiency_stretch
      - at least 80
-     - 70.577
+     - 79.263
      - \%
      - slow_hot iload=0.2 temp=85.0 vin=3.0
      - missed on the schematic (stretch)
    * - converter
      - control_current
      - at most 1
-     - 0.29872
+     - 0.30106
      - mA
      - slow_hot iload=0.2 temp=85.0 vin=3.0
      - met on the schematic
    * - converter
      - switch_vds_stress
      - at most 3
-     - 2.7215
+     - 2.7268
      - V
      - slow_hot iload=0.2 temp=85.0 vin=3.0
      - met on the schematic (stretch)
    * - converter
      - switch_vgs_stress
      - at most 3
-     - 1.7097
+     - 1.7061
      - V
      - slow_hot iload=0.2 temp=85.0 vin=3.0
      - met on the schematic (stretch)
    * - converter
      - regulation_slow_hot
      - at least -24, at most 24
-     - 3.063
+     - 3.448
      - mV
      - slow_hot iload=0.2 temp=85.0 vin=3.0
      - met on the schematic
    * - converter
      - vcf_error_slow_hot
      - at least -100, at most 100
-     - -0.956
+     - -0.824
      - mV
      - slow_hot iload=0.2 temp=85.0 vin=3.0
      - met on the schematic
    * - converter
      - ripple_slow_hot
      - at most 10
-     - 1.8391
+     - 2.0626
      - mV
      - slow_hot iload=0.2 temp=85.0 vin=3.0
      - met on the schematic
    * - converter
      - switch_vds_slow_hot
      - at most 3
-     - 2.7215
+     - 2.7268
      - V
      - slow_hot iload=0.2 temp=85.0 vin=3.0
      - met on the schematic
+   * - converter
+     - top_code_vds_stress
+     - at most 3
+     - 2.9186
+     - V
+     - slow_hot code=7 iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
+   * - converter
+     - top_code_vgs_stress
+     - at most 3
+     - 1.9165
+     - V
+     - slow_hot code=7 iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
+   * - enable_stop
+     - enable_stop_off_time
+     - at most 100
+     - 310
+     - ns
+     - slow_hot iload=0.2
+     - missed on the schematic
+   * - enable_stop
+     - enable_stop_vout_peak
+     - at most 1.26
+     - 1.2021
+     - V
+     - slow_hot iload=0.2
+     - met on the schematic
+   * - enable_stop
+     - enable_stop_vds_peak
+     - at most 3
+     - 2.7297
+     - V
+     - slow_hot iload=0.2
+     - met on the schematic
+   * - power_up
+     - power_up_vout_peak
+     - at most 0.1
+     - 0.00040096
+     - V
+     - slow_hot vin=3.6
+     - met on the schematic
+   * - power_up
+     - power_up_vds_peak
+     - at most 3
+     - 3.1972
+     - V
+     - slow_hot vin=3.6
+     - missed on the schematic
    * - enable_low
      - enable_low_q1
      - at most 3
-     - 1.378
+     - 1.3727
      - V
      - slow_hot vin=3.6
      - met on the schematic
    * - enable_low
      - enable_low_q2
      - at most 3
-     - 2.2242
+     - 2.2261
      - V
      - slow_hot vin=3.6
      - met on the schematic
    * - enable_low
      - enable_low_q3
      - at most 3
-     - 0.42431
+     - 0.42627
      - V
      - slow_hot vin=3.6
      - met on the schematic
    * - enable_low
      - enable_low_q4
      - at most 3
-     - 0.42208
+     - 0.42739
      - V
      - slow_hot vin=3.6
      - met on the schematic
    * - error_amp_loop
      - error_amp_phase_margin
      - at least 45
-     - 99.843
+     - 100.81
      - deg
      - slow_hot
      - met on the schematic
    * - ea_offset
      - ea_offset_mismatch
      - at least -24, at most 24
-     - 8.5619
+     - 4.7784
      - mV
      - slow_hot, 3sigma of 30 samples
      - met on the schematic
    * - noise
      - output_noise
      - at most 60
-     - 30.394
+     - 30.447
      - uV
      - slow_hot
      - met on the schematic
    * - balance_offset
      - vcf_error_mismatch
      - at least -100, at most 100
-     - -42.014
+     - 52.386
      - mV
      - slow_hot, 3sigma of 30 samples
      - met on the schematic
@@ -570,17 +693,21 @@ The commands, from the project's root with ``.venv/bin`` first on PATH:
    * - cmfb_loop
      - cmfb_phase_margin
      - at least 50
-     - 69.271
+     - 68.942
      - deg
      - slow_hot
      - met on the schematic
    * - ramp_mismatch
      - vcf_error_mismatch_loop
      - at least -100, at most 100
-     - -54.539
+     -
      - mV
-     - slow_hot, 3sigma of 30 samples
-     - met on the schematic
+     -
+     - not measured
+
+Rows that were not measured, with signoff's reason:
+
+- ramp_mismatch vcf_error_mismatch_loop: 1 of 30 runs gave no value: at slow_hot sample 9, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.7e-09, timestep = 1.25e-21: trouble with node "ibias", tran simulation(s) aborted and 1 more; see build/crossings/slow_hot/ramp_mismatch/spec/ramp_mismatch/slow_hot_sample_9/run.log
 
 fast_hot_low
 ------------
@@ -590,6 +717,8 @@ The commands, from the project's root with ``.venv/bin`` first on PATH:
 .. code-block:: sh
 
    signoff sim benches/crossings.toml converter --corner fast_hot_low -j 1 --at iload=0.2 --at temp=85 --at vin=3.0 --out build/crossings/fast_hot_low/converter
+   signoff sim benches/crossings.toml enable_stop --corner fast_hot_low -j 1 --out build/crossings/fast_hot_low/enable_stop
+   signoff sim benches/crossings.toml power_up --corner fast_hot_low -j 1 --out build/crossings/fast_hot_low/power_up
    signoff sim benches/crossings.toml enable_low --corner fast_hot_low -j 1 --out build/crossings/fast_hot_low/enable_low
    signoff sim benches/crossings.toml error_amp_loop --corner fast_hot_low -j 1 --out build/crossings/fast_hot_low/error_amp_loop
    signoff sim benches/crossings.toml ea_offset --corner fast_hot_low -j 1 --out build/crossings/fast_hot_low/ea_offset
@@ -611,186 +740,227 @@ The commands, from the project's root with ``.venv/bin`` first on PATH:
    * - converter
      - regulation_tt
      - at least -12, at most 12
-     - 4.225
+     - 4.088
      - mV
      - fast_hot_low iload=0.2 temp=85.0 vin=3.0
      - met on the schematic
    * - converter
      - regulation
      - at least -24, at most 24
-     - 4.225
+     - 4.088
      - mV
      - fast_hot_low iload=0.2 temp=85.0 vin=3.0
      - met on the schematic
    * - converter
      - vcf_error
      - at least -100, at most 100
-     - -2.184
+     - -2.106
      - mV
      - fast_hot_low iload=0.2 temp=85.0 vin=3.0
      - met on the schematic
    * - converter
      - ripple
      - at most 10
-     - 3.4923
+     - 3.5335
      - mV
      - fast_hot_low iload=0.2 temp=85.0 vin=3.0
      - met on the schematic
    * - converter
      - ripple_stretch
      - at most 5
-     - 3.4923
+     - 3.5335
      - mV
      - fast_hot_low iload=0.2 temp=85.0 vin=3.0
      - met on the schematic (stretch)
    * - converter
      - efficiency
      - at least 75
-     - 78.397
+     - 78.077
      - \%
      - fast_hot_low iload=0.2 temp=85.0 vin=3.0
      - met on the schematic
    * - converter
      - efficiency_stretch
      - at least 80
-     - 78.397
+     - 78.077
      - \%
      - fast_hot_low iload=0.2 temp=85.0 vin=3.0
      - missed on the schematic (stretch)
    * - converter
      - control_current
      - at most 1
-     - 0.31571
+     - 0.3207
      - mA
      - fast_hot_low iload=0.2 temp=85.0 vin=3.0
      - met on the schematic
    * - converter
      - switch_vds_stress
      - at most 3
-     - 2.5472
+     - 2.553
      - V
      - fast_hot_low iload=0.2 temp=85.0 vin=3.0
      - met on the schematic (stretch)
    * - converter
      - switch_vgs_stress
      - at most 3
-     - 1.9095
+     - 1.9042
      - V
      - fast_hot_low iload=0.2 temp=85.0 vin=3.0
      - met on the schematic (stretch)
    * - converter
      - regulation_slow_hot
      - at least -24, at most 24
-     - 4.225
+     - 4.088
      - mV
      - fast_hot_low iload=0.2 temp=85.0 vin=3.0
      - met on the schematic
    * - converter
      - vcf_error_slow_hot
      - at least -100, at most 100
-     - -2.184
+     - -2.106
      - mV
      - fast_hot_low iload=0.2 temp=85.0 vin=3.0
      - met on the schematic
    * - converter
      - ripple_slow_hot
      - at most 10
-     - 3.4923
+     - 3.5335
      - mV
      - fast_hot_low iload=0.2 temp=85.0 vin=3.0
      - met on the schematic
    * - converter
      - switch_vds_slow_hot
      - at most 3
-     - 2.5472
+     - 2.553
      - V
      - fast_hot_low iload=0.2 temp=85.0 vin=3.0
      - met on the schematic
+   * - converter
+     - top_code_vds_stress
+     - at most 3
+     - 2.6962
+     - V
+     - fast_hot_low code=7 iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
+   * - converter
+     - top_code_vgs_stress
+     - at most 3
+     - 2.1281
+     - V
+     - fast_hot_low code=7 iload=0.2 temp=85.0 vin=3.0
+     - met on the schematic
+   * - enable_stop
+     - enable_stop_off_time
+     - at most 100
+     - 303.4
+     - ns
+     - fast_hot_low iload=0.2
+     - missed on the schematic
+   * - enable_stop
+     - enable_stop_vout_peak
+     - at most 1.26
+     - 1.2015
+     - V
+     - fast_hot_low iload=0.2
+     - met on the schematic
+   * - enable_stop
+     - enable_stop_vds_peak
+     - at most 3
+     - 2.5668
+     - V
+     - fast_hot_low iload=0.2
+     - met on the schematic
+   * - power_up
+     - power_up_vout_peak
+     - at most 0.1
+     - 0.00045293
+     - V
+     - fast_hot_low vin=3.6
+     - met on the schematic
+   * - power_up
+     - power_up_vds_peak
+     - at most 3
+     - 3.2827
+     - V
+     - fast_hot_low vin=3.6
+     - missed on the schematic
    * - enable_low
      - enable_low_q1
      - at most 3
-     -
+     - 1.4828
      - V
-     -
-     - not measured
+     - fast_hot_low vin=3.6
+     - met on the schematic
    * - enable_low
      - enable_low_q2
      - at most 3
-     -
+     - 2.1254
      - V
-     -
-     - not measured
+     - fast_hot_low vin=3.6
+     - met on the schematic
    * - enable_low
      - enable_low_q3
      - at most 3
-     -
+     - 0.32555
      - V
-     -
-     - not measured
+     - fast_hot_low vin=3.6
+     - met on the schematic
    * - enable_low
      - enable_low_q4
      - at most 3
-     -
+     - 0.31732
      - V
-     -
-     - not measured
+     - fast_hot_low vin=3.6
+     - met on the schematic
    * - error_amp_loop
      - error_amp_phase_margin
      - at least 45
-     - 89.824
+     - 90.696
      - deg
      - fast_hot_low
      - met on the schematic
    * - ea_offset
      - ea_offset_mismatch
      - at least -24, at most 24
-     - 8.4587
+     - 4.6499
      - mV
      - fast_hot_low, 3sigma of 30 samples
      - met on the schematic
    * - noise
      - output_noise
      - at most 60
-     - 28.769
+     - 28.792
      - uV
      - fast_hot_low
      - met on the schematic
    * - balance_offset
      - vcf_error_mismatch
      - at least -100, at most 100
-     - -42.588
+     - 55.112
      - mV
      - fast_hot_low, 3sigma of 30 samples
      - met on the schematic
    * - balance_offset
      - vcf_code_step
      - at least -50, at most 50
-     - 5.1988
+     - 5.1968
      - mV
      - fast_hot_low code=4
      - met on the schematic
    * - cmfb_loop
      - cmfb_phase_margin
      - at least 50
-     - 53.703
+     - 53.597
      - deg
      - fast_hot_low
      - met on the schematic
    * - ramp_mismatch
      - vcf_error_mismatch_loop
      - at least -100, at most 100
-     -
+     - 83.996
      - mV
-     -
-     - not measured
-
-Rows that were not measured, with signoff's reason:
-
-- enable_low enable_low_q1: 1 of 1 runs gave no value: at fast_hot_low vin=3.6, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.19411e-07, timestep = 3e-22: trouble with node "vin_b", tran simulation(s) aborted; see build/crossings/fast_hot_low/enable_low/spec/enable_low/fast_hot_low_vin_3.6/run.log
-- enable_low enable_low_q2: 1 of 1 runs gave no value: at fast_hot_low vin=3.6, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.19411e-07, timestep = 3e-22: trouble with node "vin_b", tran simulation(s) aborted; see build/crossings/fast_hot_low/enable_low/spec/enable_low/fast_hot_low_vin_3.6/run.log
-- enable_low enable_low_q3: 1 of 1 runs gave no value: at fast_hot_low vin=3.6, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.19411e-07, timestep = 3e-22: trouble with node "vin_b", tran simulation(s) aborted; see build/crossings/fast_hot_low/enable_low/spec/enable_low/fast_hot_low_vin_3.6/run.log
-- enable_low enable_low_q4: 1 of 1 runs gave no value: at fast_hot_low vin=3.6, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.19411e-07, timestep = 3e-22: trouble with node "vin_b", tran simulation(s) aborted; see build/crossings/fast_hot_low/enable_low/spec/enable_low/fast_hot_low_vin_3.6/run.log
-- ramp_mismatch vcf_error_mismatch_loop: 1 of 30 runs gave no value: at fast_hot_low sample 1, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.7e-09, timestep = 1.25e-21: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/crossings/fast_hot_low/ramp_mismatch/spec/ramp_mismatch/fast_hot_low_sample_1/run.log
+     - fast_hot_low, 3sigma of 30 samples
+     - met on the schematic
 
 slow_fast_passives
 ------------------
@@ -800,6 +970,8 @@ The commands, from the project's root with ``.venv/bin`` first on PATH:
 .. code-block:: sh
 
    signoff sim benches/crossings.toml converter --corner slow_fast_passives -j 1 --at iload=0.2 --at temp=-20 --at vin=3.0 --out build/crossings/slow_fast_passives/converter
+   signoff sim benches/crossings.toml enable_stop --corner slow_fast_passives -j 1 --out build/crossings/slow_fast_passives/enable_stop
+   signoff sim benches/crossings.toml power_up --corner slow_fast_passives -j 1 --out build/crossings/slow_fast_passives/power_up
    signoff sim benches/crossings.toml enable_low --corner slow_fast_passives -j 1 --out build/crossings/slow_fast_passives/enable_low
    signoff sim benches/crossings.toml error_amp_loop --corner slow_fast_passives -j 1 --out build/crossings/slow_fast_passives/error_amp_loop
    signoff sim benches/crossings.toml ea_offset --corner slow_fast_passives -j 1 --out build/crossings/slow_fast_passives/ea_offset
@@ -821,154 +993,203 @@ The commands, from the project's root with ``.venv/bin`` first on PATH:
    * - converter
      - regulation_tt
      - at least -12, at most 12
-     - 7.063
+     - 8.107
      - mV
      - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
      - met on the schematic
    * - converter
      - regulation
      - at least -24, at most 24
-     - 7.063
+     - 8.107
      - mV
      - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
      - met on the schematic
    * - converter
      - vcf_error
      - at least -100, at most 100
-     - -3.773
+     - -3.766
      - mV
      - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
      - met on the schematic
    * - converter
      - ripple
      - at most 10
-     - 4.1758
+     - 5.2193
      - mV
      - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
      - met on the schematic
    * - converter
      - ripple_stretch
      - at most 5
-     - 4.1758
+     - 5.2193
      - mV
      - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
-     - met on the schematic (stretch)
+     - missed on the schematic (stretch)
    * - converter
      - efficiency
      - at least 75
-     - 77.077
+     - 76.264
      - \%
      - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
      - met on the schematic
    * - converter
      - efficiency_stretch
      - at least 80
-     - 77.077
+     - 76.264
      - \%
      - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
      - missed on the schematic (stretch)
    * - converter
      - control_current
      - at most 1
-     - 0.29228
+     - 0.29415
      - mA
      - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
      - met on the schematic
    * - converter
      - switch_vds_stress
      - at most 3
-     - 2.6764
+     - 2.6972
      - V
      - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
      - met on the schematic (stretch)
    * - converter
      - switch_vgs_stress
      - at most 3
-     - 1.8979
+     - 1.8905
      - V
      - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
      - met on the schematic (stretch)
    * - converter
      - regulation_slow_hot
      - at least -24, at most 24
-     - 7.063
+     - 8.107
      - mV
      - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
      - met on the schematic
    * - converter
      - vcf_error_slow_hot
      - at least -100, at most 100
-     - -3.773
+     - -3.766
      - mV
      - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
      - met on the schematic
    * - converter
      - ripple_slow_hot
      - at most 10
-     - 4.1758
+     - 5.2193
      - mV
      - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
      - met on the schematic
    * - converter
      - switch_vds_slow_hot
      - at most 3
-     - 2.6764
+     - 2.6972
      - V
      - slow_fast_passives iload=0.2 temp=-20.0 vin=3.0
      - met on the schematic
+   * - converter
+     - top_code_vds_stress
+     - at most 3
+     - 2.7705
+     - V
+     - slow_fast_passives code=7 iload=0.2 temp=-20.0 vin=3.0
+     - met on the schematic
+   * - converter
+     - top_code_vgs_stress
+     - at most 3
+     - 2.137
+     - V
+     - slow_fast_passives code=7 iload=0.2 temp=-20.0 vin=3.0
+     - met on the schematic
+   * - enable_stop
+     - enable_stop_off_time
+     - at most 100
+     - 319.06
+     - ns
+     - slow_fast_passives iload=0.2
+     - missed on the schematic
+   * - enable_stop
+     - enable_stop_vout_peak
+     - at most 1.26
+     - 1.2033
+     - V
+     - slow_fast_passives iload=0.2
+     - met on the schematic
+   * - enable_stop
+     - enable_stop_vds_peak
+     - at most 3
+     - 2.7815
+     - V
+     - slow_fast_passives iload=0.2
+     - met on the schematic
+   * - power_up
+     - power_up_vout_peak
+     - at most 0.1
+     - 0.00031555
+     - V
+     - slow_fast_passives vin=3.6
+     - met on the schematic
+   * - power_up
+     - power_up_vds_peak
+     - at most 3
+     - 3.1005
+     - V
+     - slow_fast_passives vin=3.6
+     - missed on the schematic
    * - enable_low
      - enable_low_q1
      - at most 3
-     - 1.305
+     - 1.299
      - V
      - slow_fast_passives vin=3.6
      - met on the schematic
    * - enable_low
      - enable_low_q2
      - at most 3
-     - 2.299
+     - 2.3034
      - V
      - slow_fast_passives vin=3.6
      - met on the schematic
    * - enable_low
      - enable_low_q3
      - at most 3
-     - 0.49919
+     - 0.50355
      - V
      - slow_fast_passives vin=3.6
      - met on the schematic
    * - enable_low
      - enable_low_q4
      - at most 3
-     - 0.49513
+     - 0.5011
      - V
      - slow_fast_passives vin=3.6
      - met on the schematic
    * - error_amp_loop
      - error_amp_phase_margin
      - at least 45
-     - 101.44
+     - 102.43
      - deg
      - slow_fast_passives
      - met on the schematic
    * - ea_offset
      - ea_offset_mismatch
      - at least -24, at most 24
-     - 7.6887
+     - 3.9898
      - mV
      - slow_fast_passives, 3sigma of 30 samples
      - met on the schematic
    * - noise
      - output_noise
      - at most 60
-     - 24.039
+     - 24.054
      - uV
      - slow_fast_passives
      - met on the schematic
    * - balance_offset
      - vcf_error_mismatch
      - at least -100, at most 100
-     - -40.321
+     - 49.612
      - mV
      - slow_fast_passives, 3sigma of 30 samples
      - met on the schematic
@@ -982,17 +1203,21 @@ The commands, from the project's root with ``.venv/bin`` first on PATH:
    * - cmfb_loop
      - cmfb_phase_margin
      - at least 50
-     - 61.936
+     - 61.632
      - deg
      - slow_fast_passives
      - met on the schematic
    * - ramp_mismatch
      - vcf_error_mismatch_loop
      - at least -100, at most 100
-     - -53.304
+     -
      - mV
-     - slow_fast_passives, 3sigma of 30 samples
-     - met on the schematic
+     -
+     - not measured
+
+Rows that were not measured, with signoff's reason:
+
+- ramp_mismatch vcf_error_mismatch_loop: 1 of 30 runs gave no value: at slow_fast_passives sample 28, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.557e-07, timestep = 1.25e-21: trouble with node "ibias", tran simulation(s) aborted and 1 more; see build/crossings/slow_fast_passives/ramp_mismatch/spec/ramp_mismatch/slow_fast_passives_sample_28/run.log
 
 fast_slow_passives
 ------------------
@@ -1002,6 +1227,8 @@ The commands, from the project's root with ``.venv/bin`` first on PATH:
 .. code-block:: sh
 
    signoff sim benches/crossings.toml converter --corner fast_slow_passives -j 1 --at iload=0.2 --at temp=85 --at vin=3.6 --out build/crossings/fast_slow_passives/converter
+   signoff sim benches/crossings.toml enable_stop --corner fast_slow_passives -j 1 --out build/crossings/fast_slow_passives/enable_stop
+   signoff sim benches/crossings.toml power_up --corner fast_slow_passives -j 1 --out build/crossings/fast_slow_passives/power_up
    signoff sim benches/crossings.toml enable_low --corner fast_slow_passives -j 1 --out build/crossings/fast_slow_passives/enable_low
    signoff sim benches/crossings.toml error_amp_loop --corner fast_slow_passives -j 1 --out build/crossings/fast_slow_passives/error_amp_loop
    signoff sim benches/crossings.toml ea_offset --corner fast_slow_passives -j 1 --out build/crossings/fast_slow_passives/ea_offset
@@ -1023,168 +1250,217 @@ The commands, from the project's root with ``.venv/bin`` first on PATH:
    * - converter
      - regulation_tt
      - at least -12, at most 12
-     - -4.395
+     - -5.688
      - mV
      - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
      - met on the schematic
    * - converter
      - regulation
      - at least -24, at most 24
-     - -4.395
+     - -5.688
      - mV
      - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
      - met on the schematic
    * - converter
      - vcf_error
      - at least -100, at most 100
-     - 10.409
+     - 10.396
      - mV
      - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
      - met on the schematic
    * - converter
      - ripple
      - at most 10
-     - 2.3864
+     - 3.0226
      - mV
      - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
      - met on the schematic
    * - converter
      - ripple_stretch
      - at most 5
-     - 2.3864
+     - 3.0226
      - mV
      - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
      - met on the schematic (stretch)
    * - converter
      - efficiency
      - at least 75
-     - 81.884
+     - 81.984
      - \%
      - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
      - met on the schematic
    * - converter
      - efficiency_stretch
      - at least 80
-     - 81.884
+     - 81.984
      - \%
      - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
      - met on the schematic (stretch)
    * - converter
      - control_current
      - at most 1
-     - 0.33341
+     - 0.34129
      - mA
      - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
      - met on the schematic
    * - converter
      - switch_vds_stress
      - at most 3
-     - 2.7204
+     - 2.7222
      - V
      - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
      - met on the schematic (stretch)
    * - converter
      - switch_vgs_stress
      - at most 3
-     - 2.3379
+     - 2.3394
      - V
      - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
      - met on the schematic (stretch)
    * - converter
      - regulation_slow_hot
      - at least -24, at most 24
-     - -4.395
+     - -5.688
      - mV
      - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
      - met on the schematic
    * - converter
      - vcf_error_slow_hot
      - at least -100, at most 100
-     - 10.409
+     - 10.396
      - mV
      - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
      - met on the schematic
    * - converter
      - ripple_slow_hot
      - at most 10
-     - 2.3864
+     - 3.0226
      - mV
      - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
      - met on the schematic
    * - converter
      - switch_vds_slow_hot
      - at most 3
-     - 2.7204
+     - 2.7222
      - V
      - fast_slow_passives iload=0.2 temp=85.0 vin=3.6
      - met on the schematic
+   * - converter
+     - top_code_vds_stress
+     - at most 3
+     - 2.9221
+     - V
+     - fast_slow_passives code=7 iload=0.2 temp=85.0 vin=3.6
+     - met on the schematic
+   * - converter
+     - top_code_vgs_stress
+     - at most 3
+     - 2.5759
+     - V
+     - fast_slow_passives code=7 iload=0.2 temp=85.0 vin=3.6
+     - met on the schematic
+   * - enable_stop
+     - enable_stop_off_time
+     - at most 100
+     - 275.09
+     - ns
+     - fast_slow_passives iload=0.2
+     - missed on the schematic
+   * - enable_stop
+     - enable_stop_vout_peak
+     - at most 1.26
+     - 1.1983
+     - V
+     - fast_slow_passives iload=0.2
+     - met on the schematic
+   * - enable_stop
+     - enable_stop_vds_peak
+     - at most 3
+     - 2.678
+     - V
+     - fast_slow_passives iload=0.2
+     - met on the schematic
+   * - power_up
+     - power_up_vout_peak
+     - at most 0.1
+     - 0.0005069
+     - V
+     - fast_slow_passives vin=3.6
+     - met on the schematic
+   * - power_up
+     - power_up_vds_peak
+     - at most 3
+     - 3.2833
+     - V
+     - fast_slow_passives vin=3.6
+     - missed on the schematic
    * - enable_low
      - enable_low_q1
      - at most 3
-     - 1.4685
+     - 1.4757
      - V
      - fast_slow_passives vin=3.6
      - met on the schematic
    * - enable_low
      - enable_low_q2
      - at most 3
-     - 2.14
+     - 2.1407
      - V
      - fast_slow_passives vin=3.6
      - met on the schematic
    * - enable_low
      - enable_low_q3
      - at most 3
-     - 0.34019
+     - 0.34088
      - V
      - fast_slow_passives vin=3.6
      - met on the schematic
    * - enable_low
      - enable_low_q4
      - at most 3
-     - 0.33159
+     - 0.32433
      - V
      - fast_slow_passives vin=3.6
      - met on the schematic
    * - error_amp_loop
      - error_amp_phase_margin
      - at least 45
-     - 107
+     - 107.88
      - deg
      - fast_slow_passives
      - met on the schematic
    * - ea_offset
      - ea_offset_mismatch
      - at least -24, at most 24
-     - 8.1448
+     - 4.3289
      - mV
      - fast_slow_passives, 3sigma of 30 samples
      - met on the schematic
    * - noise
      - output_noise
      - at most 60
-     - 28.611
+     - 28.624
      - uV
      - fast_slow_passives
      - met on the schematic
    * - balance_offset
      - vcf_error_mismatch
      - at least -100, at most 100
-     - 55.242
+     - 69.742
      - mV
      - fast_slow_passives, 3sigma of 30 samples
      - met on the schematic
    * - balance_offset
      - vcf_code_step
      - at least -50, at most 50
-     - 15.628
+     - 15.623
      - mV
      - fast_slow_passives code=4
      - met on the schematic
    * - cmfb_loop
      - cmfb_phase_margin
      - at least 50
-     - 61.614
+     - 61.544
      - deg
      - fast_slow_passives
      - met on the schematic
@@ -1198,4 +1474,4 @@ The commands, from the project's root with ``.venv/bin`` first on PATH:
 
 Rows that were not measured, with signoff's reason:
 
-- ramp_mismatch vcf_error_mismatch_loop: 3 of 30 runs gave no value: at fast_slow_passives sample 11, ngspice: Error: meas failed due to missing token in; see build/crossings/fast_slow_passives/ramp_mismatch/spec/ramp_mismatch/fast_slow_passives_sample_11/run.log
+- ramp_mismatch vcf_error_mismatch_loop: 2 of 30 runs gave no value: at fast_slow_passives sample 7, ngspice: Error: meas failed due to missing token in; see build/crossings/fast_slow_passives/ramp_mismatch/spec/ramp_mismatch/fast_slow_passives_sample_7/run.log

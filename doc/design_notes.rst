@@ -92,7 +92,7 @@ Routing spines at the edge
 Modes around steady switching
 -----------------------------
 
-The figures here come from signoff sim runs of the committed mode benches (enable_stop, clock_loss, power_up, release) on the schematic, and from decks outside the benches where said. The design review's section on the safe modes holds what the reviewer found.
+The figures here come from signoff sim runs of the committed mode benches (enable_stop, clock_loss, power_up, release, load_release) on the schematic, and from decks outside the benches where said. The design review's section on the safe modes holds what the reviewer found.
 
 All four switches reset at once
    The first disable reset every shifter together for 100 ns while RUN blocked every set. In the enable_stop run at tt it turned Q3 on and left Q2 on, shorting CF for 240 ns. Q4 had gone off with the inductor current still flowing, CFN fell 0.9 V below PGND, and a reset leg of the flying domain, which pulls toward PGND, then lifted its latch instead of resetting it (the mechanism of review row 26). RUN low now first gates the commands, so the normal commutations put Q3 and Q4 on, and the flying-domain shifters are reset before Q4.
@@ -126,6 +126,12 @@ Flying shifters with CFN below PGND
 
 Stress and recovery after a lost clock
    In the clock_loss run at tt both phases stayed on from the D1 rise until the watchdog tripped, about 200 ns after the first missing edge, and the commutation that RUN low then forced on D2 put 3.097 V on Q2 at the higher inductor current. After each restart the output kept falling with the load for microseconds: in a copy of that run with the amplifier's nodes saved (outside the benches), VC came back to only 0.24 V where 0.29 V holds 200 mA, and 2.5 us after the second restart the output was 78 mV low. A 600 ns watchdog with a soft start twice as fast was tried next, and its run stopped with "timestep too small" at 4.92 us, so both changes were taken back. Both rows are open in ``signoff/pending``.
+
+Slow restart after a lost clock
+   The soft start was then made twice as fast alone (xrise 2 um wide, about 340 nA into the 10 pF gate capacitor), with the 720 ns watchdog kept. In the clock_loss run at tt (signoff sim, commit 6c8d492) the output was still 72.8 mV low 2.5 us after the second restart, against 76.2 mV before. A copy of that run with the amplifier's nodes saved (outside the benches) shows why the rate does not matter here. At each restart the output is only 13 to 55 mV low, so the injected current that holds SUM at VREF is 0.1 to 0.4 uA, with its device in weak inversion, and it dies away by e only every 1.2 us or so as the gate rises; until it has gone it hides most of the output's error from the loop. VC comes back within 0.3 us to 0.25 to 0.29 V, the duty for a light load, and the inductor current, which starts from zero, builds with the time constant of the inductor over the series loss (2.2 uH over 1.74 Ohm, 1.3 us) while the output goes on falling at 20 mV/us. The bench's two stops come 1.3 us apart, so the first restart has not recovered when the second stop begins, and the second leaves the output about 55 mV low when RUN returns at 4.8 us. Meeting the regulation row 2.1 us later would take about 0.3 A over the load at once, which a loop that crosses at 56 to 102 kHz does not give. The faster soft start was then taken back for the overshoot that it gave on release (below). A soft start that skips the injection when the output is already near 1.2 V is the change that is left to try; the row stays open in ``signoff/pending``.
+
+Faster soft start
+   With the soft start at its first rate (about 170 nA into 10 pF) the output rose from 0.8 V at 25 to 35 mV/us, and a release run of 18 us at tt reached 1.191 V 16.5 us after EN rose, close to the 20 us of the settling row. The charge rate was doubled (xrise 2 um wide). In release runs of 18 us (signoff sim at tt, slow and fast, commit 6c8d492) the output overshot: 1.234 V at tt, still there when the run ended, and 1.255 V at slow, still rising at the end. The release post then judged the settling against the mean of the last microsecond, which an overshoot that is still coming back sets itself, so it gave 14.4 to 16.9 us and passed. It now judges against 1.2 V and asks for the last microsecond inside the band. An averaged converter around the transistor amplifier (outside the benches, about 6 s a run) showed the mechanism: SUM stays at VREF through the whole ramp, so the output follows its target, but the charge current, 0.5 A over the load at twice the rate, takes about 70 mV more VC, which the integrator C1 holds. At the end of the ramp C1 can only give that back through the 150 kOhm top resistor, which needs the output above 1.2 V for several times the 6.3 us of R1 C1. In that deck the settling to 1 % of 1.2 V took 14.9 to 18.4 us at the first rate and 17.6 to 21.8 us at twice it, with 7 to 11 and 18 to 28 mV of overshoot, so the first rate is back. A target that ends on a tail of about 4 us, as long as the integrator's own time, would let C1 unwind before the output gets to 1.2 V; it is not built.
 
 Converter testbenches
 ---------------------

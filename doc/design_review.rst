@@ -268,7 +268,7 @@ The converter as it first met every binding row at three corners was reviewed wi
      - Nothing holds VC while the loop is open, so it winds up with EN low, and on release both phases run at the 90 % blanking limit for an estimated 4 to 6 us (0.3 to 0.4 V of overshoot, an estimate from the slew rates of row 34, not simulated).
      - serious
      - VC is held at AGND with RUN low, the integrator capacitor is cut off so that it keeps its state, and a current into SUM, held by the first stage's own loop, keeps SUM at VREF whatever the output is. After release that current falls off and the output ramps up from where it stands (design notes, Soft start by ramping the summing node).
-     - ``release_vout_peak`` and ``release_settling`` at every corner. The load release is not built yet (``load_release`` in ``signoff/pending``).
+     - ``release_vout_peak`` and ``release_settling`` (settling to 1 % of 1.2 V), and ``load_release_vout_peak`` and ``load_release_settling`` for a 200 to 30 mA load release with a 1 us edge, at every corner.
    * - 37
      - The edge collision at D = 0.5 is not confined to the slow corner. At an operating point that no corner visits, with devices other than slow, the converter settled near D = 0.5 and Q2 passed 2.9 V four times in its window, peaking at 3.147 V.
      - serious

@@ -111,6 +111,14 @@ def test_clock_loss_switch_never_off_fails(tmp_path):
     assert post.main(["clock_loss", "--folder", str(tmp_path)]) == 1
 
 
+def write_release(path, rate, top):
+    """EN rising at 0.5 us, the output rising from 0.8 V at rate (V/s) to top, over a 20.5 us run."""
+    time = np.linspace(0, 20.5e-6, 20501)
+    enable = np.where(time < 0.5e-6, 0.0, 1.2)
+    vout = np.clip(0.8 + rate * (time - 0.5e-6), 0.8, top)
+    write(path / "release.txt", time, enable, np.full_like(time, 1.2), vout)
+
+
 def test_release_figures(tmp_path, capsys):
     time = np.linspace(0, 20.5e-6, 20501)
     vctl = np.full_like(time, 1.2)
@@ -127,11 +135,7 @@ def test_release_figures(tmp_path, capsys):
 
 
 def test_release_slower_ramp_settles_later(tmp_path, capsys):
-    time = np.linspace(0, 20.5e-6, 20501)
-    vctl = np.full_like(time, 1.2)
-    enable = np.where(time < 0.5e-6, 0.0, 1.2)
-    vout = np.clip(0.8 + 0.025e6 * (time - 0.5e-6), 0.8, 1.2)
-    write(tmp_path / "release.txt", time, enable, vctl, vout)
+    write_release(tmp_path, 0.025e6, 1.2)
     assert post.main(["release", "--folder", str(tmp_path)]) == 0
     # 0.8 V to within 12 mV of 1.2 V at 25 mV/us
     assert printed(capsys)["settle_us"] == pytest.approx(0.388 / 0.025, rel=0.01)
@@ -196,3 +200,24 @@ def test_load_release_missing_or_short_file_fails(tmp_path):
     assert post.main(["load_release", "--folder", str(tmp_path)]) == 1
     (tmp_path / "load_release.txt").write_text("0 1.2 0\n")
     assert post.main(["load_release", "--folder", str(tmp_path)]) == 1
+
+
+def test_release_ending_on_an_overshoot_fails(tmp_path):
+    # the output rises to 1.234 V and sits there to the end: within 1 % of its own last values, but not of
+    # 1.2 V, so it has not come back and no settling time is given
+    write_release(tmp_path, 0.05e6, 1.234)
+    assert post.main(["release", "--folder", str(tmp_path)]) == 1
+
+
+def test_settle_to_known_answer_and_late_return():
+    time = np.linspace(0, 10e-6, 10001)
+    value = np.clip(1.0 + 0.1e6 * time, 1.0, 1.2)          # 1.0 V rising 0.1 V/us, at 1.2 V from 2 us
+    assert measure.settle_to(time, value, 0.0, 1.2, 0.012, 1e-6) == pytest.approx(1.88e-6, rel=1e-3)
+    assert measure.settle_to(time, value, 0.5e-6, 1.2, 0.012, 1e-6) == pytest.approx(1.38e-6, rel=1e-3)
+    # back in the band only 0.5 us before the end: not settled for the 1 us asked
+    late = np.clip(1.0 + 0.1e6 * (time - 7.5e-6), 1.0, 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_to(time, late, 0.0, 1.2, 0.012, 1e-6)
+    # a value above the band is outside as well as one below
+    with pytest.raises(measure.MeasureError):
+        measure.settle_to(time, np.full_like(time, 1.22), 0.0, 1.2, 0.012, 1e-6)
