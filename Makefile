@@ -14,7 +14,7 @@ GROUP_all := $(BENCHES)
 selected = $(or $(GROUP_$(BENCH)),$(filter $(BENCH),$(BENCHES)))
 at_temp = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: venv tables bench pytest signoff test core netlist model datasheet clean crossings
+.PHONY: venv tables bench pytest signoff test core netlist model datasheet clean crossings startup
 
 venv: $(PYTHON)
 
@@ -60,6 +60,16 @@ netlist: $(PYTHON) core
 model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
+# The commands in OUT/commands, three at a time, each with its output, exit status and seconds beside its
+# folder (the last word of the command), and the wall time of them all in OUT/seconds
+define run_three
+start=$$(date +%s); \
+	PATH=$(abspath $(VENV))/bin:$$PATH xargs -P 3 -d '\n' -n 1 sh -c \
+		'out=$${0##* }; mkdir -p $$out; begun=$$(date +%s); $$0 > $$out.log 2>&1; echo $$? $$(($$(date +%s) - begun)) > $$out.status; echo "$$out: $$(cat $$out.status)"' \
+		< $(1)/commands; \
+	echo $$(($$(date +%s) - start)) > $(1)/seconds
+endef
+
 # each block's shortest bench at the crossings of the specification's ranges, once and outside CI
 CROSSING_CONFIG := benches/crossings.toml
 CROSSING_OUT := build/crossings
@@ -90,15 +100,26 @@ crossings: $(PYTHON) netlist
 	done < $(CROSSING_OUT)/points > $(CROSSING_OUT)/commands
 	@cat $(CROSSING_OUT)/commands
 
-# three at a time, each with its output, exit status and seconds beside its folder
-	start=$$(date +%s); \
-	PATH=$(abspath $(VENV))/bin:$$PATH xargs -P 3 -d '\n' -n 1 sh -c \
-		'out=$${0##* }; mkdir -p $$out; begun=$$(date +%s); $$0 > $$out.log 2>&1; echo $$? $$(($$(date +%s) - begun)) > $$out.status; echo "$$out: $$(cat $$out.status)"' \
-		< $(CROSSING_OUT)/commands; \
-	echo $$(($$(date +%s) - start)) > $(CROSSING_OUT)/seconds
+	$(call run_three,$(CROSSING_OUT))
 
 	$(PYTHON) scripts/crossing_record.py $(CROSSING_OUT) doc/crossings.rst
 	@awk '$$1 != 0 { print FILENAME ": signoff sim exited with " $$1; failed = 1 } END { exit failed }' $(CROSSING_OUT)/*/*.status
+
+# start-up from empty to regulation at tt, slow and fast, about 50 us of converter each, once and outside CI
+STARTUP_CONFIG := benches/startup.toml
+STARTUP_OUT := build/startup
+
+startup: $(PYTHON) netlist
+	rm -rf $(STARTUP_OUT)
+	mkdir -p $(STARTUP_OUT)
+	git rev-parse --short HEAD > $(STARTUP_OUT)/commit
+	git status --porcelain -- cells benches > $(STARTUP_OUT)/changed
+	for corner in tt slow fast; do \
+		echo "signoff sim $(STARTUP_CONFIG) startup --corner $$corner -j 1 --out $(STARTUP_OUT)/$$corner/startup"; \
+	done > $(STARTUP_OUT)/commands
+	$(call run_three,$(STARTUP_OUT))
+	$(PYTHON) scripts/startup_record.py $(STARTUP_OUT) doc/startup.rst
+	@awk '$$1 != 0 { print FILENAME ": signoff sim exited with " $$1; failed = 1 } END { exit failed }' $(STARTUP_OUT)/*/*.status
 
 clean:
 	rm -rf build spec

@@ -170,9 +170,26 @@ def load_release(folder):
             "settle_us": settle * 1e6, "vout_before_v": -before, "vout_final_v": final}
 
 
+def startup(folder):
+    """Output peak, time to regulation and the CF error at the end of a start-up from empty.
+
+    The time runs from EN rising until the output stays within 1 % of 1.2 V, and it must have stayed
+    there for the last microsecond of the run; CF's error is its mean over that microsecond less VIN/2."""
+    time, (enable, vctl, vout, vcf, vin) = measure.load(folder / "startup.txt", 5)
+    # VCTL itself rises from 0 in this run, so EN is judged against half of its top, not half of VCTL
+    rises = measure.crossings(time, enable, vctl.max() / 2, True)
+    if len(rises) != 1:
+        raise measure.MeasureError(f"EN rises {len(rises)} times, once expected")
+    settle = measure.settle_to(time, vout, rises[0], VOUT_NOMINAL, 0.01 * VOUT_NOMINAL, 1e-6)
+    last = time[-1] - 1e-6
+    error = measure.mean(time, vcf, last, time[-1]) - measure.mean(time, vin, last, time[-1]) / 2
+    return {"vout_peak_v": float(vout[time >= rises[0]].max()), "settle_us": settle * 1e6,
+            "vout_final_v": measure.mean(time, vout, last, time[-1]), "vcf_error_final_mv": error * 1e3}
+
+
 BENCHES = {"converter": converter, "load_step": load_step, "balance_step": balance_step,
            "enable_stop": enable_stop, "clock_loss": clock_loss, "release": release,
-           "load_release": load_release}
+           "load_release": load_release, "startup": startup}
 
 
 def main(argv=None):

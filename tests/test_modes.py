@@ -221,3 +221,46 @@ def test_settle_to_known_answer_and_late_return():
     # a value above the band is outside as well as one below
     with pytest.raises(measure.MeasureError):
         measure.settle_to(time, np.full_like(time, 1.22), 0.0, 1.2, 0.012, 1e-6)
+
+
+def startup_waves(time, rate, vcf_offset):
+    """EN rising at 11 us after VCTL has come up; the output rising from 0 at rate (V/s) to 1.2 V; VIN at 3.3 V; CF at VIN/2 plus
+    vcf_offset."""
+    # VCTL rises from 0 at 0.2 us over 2 us while EN sits at 0 with a microvolt of noise
+    vctl = np.clip((time - 0.2e-6) / 2e-6, 0.0, 1.0) * 1.2
+    noise = 1e-6 * np.where(np.arange(len(time)) % 2, 1.0, -1.0)
+    enable = np.where(time < 11e-6, noise, 1.2)
+    vout = np.clip(rate * (time - 11e-6), 0.0, 1.2)
+    vin = np.full_like(time, 3.3)
+    return enable, vctl, vout, vin / 2 + vcf_offset, vin
+
+
+def test_startup_figures(tmp_path, capsys):
+    time = np.linspace(0, 60e-6, 60001)
+    write(tmp_path / "startup.txt", time, *startup_waves(time, 0.03e6, -0.02))
+    assert post.main(["startup", "--folder", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    # 0 to 1.188 V at 30 mV/us
+    assert figures["settle_us"] == pytest.approx(1.188 / 0.03, rel=0.005)
+    assert figures["vout_peak_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["vcf_error_final_mv"] == pytest.approx(-20, abs=0.01)
+
+
+def test_startup_cf_error_sign(tmp_path, capsys):
+    time = np.linspace(0, 60e-6, 60001)
+    write(tmp_path / "startup.txt", time, *startup_waves(time, 0.06e6, 0.035))
+    assert post.main(["startup", "--folder", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    assert figures["vcf_error_final_mv"] == pytest.approx(35, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(1.188 / 0.06, rel=0.005)
+
+
+def test_startup_not_in_regulation_fails(tmp_path):
+    time = np.linspace(0, 40e-6, 40001)
+    # at 30 mV/us the output is still 0.33 V short of 1.2 V when the run ends
+    write(tmp_path / "startup.txt", time, *startup_waves(time, 0.03e6, 0.0))
+    assert post.main(["startup", "--folder", str(tmp_path)]) == 1
+
+
+def test_startup_missing_file_fails(tmp_path):
+    assert post.main(["startup", "--folder", str(tmp_path)]) == 1
