@@ -5,6 +5,9 @@
 * The clock stops high at 1.1 us, so the falling edge at 1.255 us never comes and D2 stays on. D1
 * turns on near 1.27 us, and EN falls at 1.28 us, before the watchdog of the second ramp can act on
 * the missed edge (at least 600 ns after the edge at 0.755 us).
+* The rows also run it at iload = -0.2, a load that feeds 200 mA into the output, so that the inductor
+* current is negative when EN falls and turns into the body diodes of Q1 and Q2 as the stage goes off.
+* The duty is then about 0.26, so D1 has not risen yet when EN falls.
 .include top.inc
 .include start.inc
 .param clock_stop1=1.1u clock_resume1=3u clock_level1=1

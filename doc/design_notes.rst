@@ -133,6 +133,12 @@ Slow restart after a lost clock
 Faster soft start
    With the soft start at its first rate (about 170 nA into 10 pF) the output rose from 0.8 V at 25 to 35 mV/us, and a release run of 18 us at tt reached 1.191 V 16.5 us after EN rose, close to the 20 us of the settling row. The charge rate was doubled (xrise 2 um wide). In release runs of 18 us (signoff sim at tt, slow and fast, commit 6c8d492) the output overshot: 1.234 V at tt, still there when the run ended, and 1.255 V at slow, still rising at the end. The release post then judged the settling against the mean of the last microsecond, which an overshoot that is still coming back sets itself, so it gave 14.4 to 16.9 us and passed. It now judges against 1.2 V and asks for the last microsecond inside the band. An averaged converter around the transistor amplifier (outside the benches, about 6 s a run) showed the mechanism: SUM stays at VREF through the whole ramp, so the output follows its target, but the charge current, 0.5 A over the load at twice the rate, takes about 70 mV more VC, which the integrator C1 holds. At the end of the ramp C1 can only give that back through the 150 kOhm top resistor, which needs the output above 1.2 V for several times the 6.3 us of R1 C1. In that deck the settling to 1 % of 1.2 V took 14.9 to 18.4 us at the first rate and 17.6 to 21.8 us at twice it, with 7 to 11 and 18 to 28 mV of overshoot, so the first rate is back. A target that ends on a tail of about 4 us, as long as the integrator's own time, would let C1 unwind before the output gets to 1.2 V; it is not built.
 
+Watchdog at 600 ns
+   The missing-clock timer's capacitor was cut from 22.4 to 20.4 um a side, so that it trips about 600 ns after an edge at tt and not 720 ns, with the soft start as built. In clock_loss runs (signoff sim on a clone of commit c3a8aa4 with that change) the largest abs(Vds) fell to 2.919 V at tt and 2.821 V at fast, and all four switches were off 461 ns (tt) and 428 ns (fast) after the first missing edge, inside one period; the output was still 82.1 mV (tt) and 80.6 mV (fast) low 2.5 us after the second restart. Block decks of the ramp with its watchdog (outside the benches, a 2 MHz clock stopped after a rising edge, 24 runs over tt, ss and ff devices, VCTL 1.08 and 1.32 V, -20 and 85 C, and both capacitor corners) then gave the spread of the trip: 469 to 741 ns from the last edge for the 600 ns timer and 561 to 889 ns for the present one. The timer's time is its capacitance times the trip inverter's threshold over a copy of IBIAS, and the MIM corner moves it by about 21 % and VCTL by about 18 %. With VCTL at 1.08 V and the bcs capacitors the shorter timer trips 469 to 518 ns after an edge, inside the 500 ns period, so at the crossings that pair those (fast_hot_low and slow_fast_passives) it would stop a running converter every period. The change was not taken. A watchdog that tracks the ramp itself, tripping when the ramp falls below its own bottom by a fraction of its span, would remove both spreads and is not built.
+
+Release at slow held by the duty limit
+   The release run was made 1 us longer, so that it ends 21 us after EN rises and can judge a settling at the 20 us limit. At slow (signoff sim, commit c3a8aa4) the output, averaged over its ripple, came within 1 % of 1.2 V 19.05 us after EN rose, left that band upward 20.42 us after it, and was at 1.2196 V and still rising at 15 mV/us when the run ended. A copy of the first 13 us of that run with the loop's nodes saved (outside the benches) shows why. From 9 us on both duties sat at the blanking limit of 0.89, with VTH1 at 0.465 to 0.475 V above the ramp's top, and the inductor current at 0.47 to 0.50 A raised the output at 27 mV/us; SUM stayed at VREF, so the soft start's target rose just as fast and no error reached the loop. At VIN 3.0 V, -20 C and ss devices the stage then loses about 3.6 Ohm ((0.89 x 3.0 V - 0.93 V) / 0.47 A), twice the 1.74 Ohm of the averaged deck at tt, which did not saturate at slow and settled in 17.5 us. With the duty at its limit VC went on rising (0.35 to 0.37 V), and the integrator gives that back only through the top resistor with the output above 1.2 V. A soft start whose rate stays under what the stage can give at slow, or that stops the target while the duty is at its limit, is the change left to try; the rows stay open in ``signoff/pending``.
+
 Converter testbenches
 ---------------------
 

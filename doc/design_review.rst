@@ -327,12 +327,12 @@ The changes for rows 33 to 36 were read by a reviewer who had no part in them, b
    * - 33.6
      - With -0.2 A in the inductor when EN fell, Q4 reached 2.74 V (tt) and Q3 2.81 V (fast), and row 33.3 can drive -0.5 A.
      - minor
-     - Not fixed yet. An ``enable_stop`` case with negative current.
-     - ``enable_stop_negative_current`` in ``signoff/pending``.
+     - No change to the stage. The enable_stop rows also run at iload = -0.2, a load that feeds 200 mA into the output: every switch was off 49 ns (tt), 69 ns (slow) and 39 ns (fast) after EN fell, and the largest abs(Vds) was 2.734, 2.619 and 2.849 V (signoff sim runs on the schematic). The -0.5 A of a stale release is not run (``stale_integrator_release`` in ``signoff/pending``).
+     - ``enable_stop_off_time``, ``enable_stop_vout_peak`` and ``enable_stop_vds_peak`` at iload = -0.2.
    * - 33.7
      - Power-up and the watchdog were read, not run. With CF empty both plates rise together and Q3's body diode holds CFN near SW, so Q1 takes VIN less a diode drop. The watchdog's timing has no mismatch run.
      - minor
-     - The power-up stress is open (design notes, Switch stress at power-up). The timer's spread under mismatch is not run.
+     - The power-up stress is open (design notes, Switch stress at power-up). The timer's spread under mismatch is not run; its spread over corners was run in block decks of the ramp (design notes, Watchdog at 600 ns).
      - ``power_up_vds_peak`` in ``signoff/pending``.
 
 Review of the commutation order
