@@ -119,7 +119,7 @@ That run took 232.8 CPU-minutes of ngspice over 388 runs, and `make test` took 3
 | CODE[2:0] | VCTL logic | CF set-point; code 111 is not cleared for use at the top of the input range (see below) |
 | EN | VCTL logic | low turns Q1 to Q3 off within about 25 ns and Q4 once the inductor current has died (about 290 ns at 200 mA), holds VC at zero duty, and on release the output ramps up from where it stands |
 
-The switches stay off whenever RUN is low, that is with EN low or with the clock missing. RUN low first takes both phases' commands low, so that the normal commutations put Q3 and Q4 on, then resets Q1, Q2 and Q3, and resets Q4 once the inductor current has died out of Q3's body diode, with every set held off. The stage then sits with all four switches off and the output is left to the load. With the inductor current negative when EN falls (a load that feeds 200 mA into the output), all four were off within 39 to 69 ns and no switch saw more than 2.85 V (`enable_stop` at iload = -0.2, tt, slow and fast). Q4 waits because the flying domain's shifters misbehave while CFN sits below PGND (design notes, Flying shifters with CFN below PGND), so the 100 ns turn-off of the enable_stop row is met for Q1 to Q3 only and the row is open in `signoff/pending`. The error amplifier holds VC at AGND while RUN is low and keeps its integrator's state, and a current that it injects into its summing node keeps the loop balanced at the present output. When RUN returns, that current falls off and the output ramps back to 1.2 V, at about 25 to 35 mV/us from 0.8 V: after 20 us off at 200 mA it was within 1 % of 1.2 V 17.8 us (tt) and 16.8 us (fast) after EN rose, peaking at 1.207 V, while at slow, where both duties sat at their 0.89 limit for much of the ramp, the output came within 1 % only 19.05 us after EN rose and went on rising, to 1.2196 V when the 21 us run ended (`release`, signoff sim on the schematic; open in `signoff/pending`, design notes, Release at slow held by the duty limit). A soft start at twice that rate overshot by 32 to 55 mV in 18 us release runs (still rising at slow when the run ended), because the integrator winds up by the duty that the charge current takes and unwinds only with the output above 1.2 V (design notes, Faster soft start). A load release from 200 to 30 mA with a 1 us edge peaks at 1.213 to 1.228 V and settles within 1 % in at most 7.5 us (`load_release` at tt, slow and fast, signoff sim on the schematic). Without a clock the watchdog in each ramp starts the turn-off about 720 ns after the last edge (200 to 235 ns after the first missing one; 561 to 889 ns over devices, VCTL, temperature and capacitor corners in block decks of the ramp), and the next edge restarts it. After a lost clock the output recovers too slowly and the commutation that ends the pulses puts up to 3.14 V on Q2, both open in `signoff/pending`. At power-up the shifters' cascodes come from a VIN/2 divider and each shifter latch comes up off, so with EN low every switch stays off from the first volt of VIN, whichever of VIN and VCTL comes first, and VCTL rising with EN low runs the same turn-off sequence. With CF and the output empty, Q1 still blocks VIN less a diode drop while VIN rises, 3.1 to 3.3 V at 3.6 V, which is over the 3.0 V stress limit and open in `signoff/pending` (design notes, Switch stress at power-up).
+The switches stay off whenever RUN is low, that is with EN low or with the clock missing. RUN low first takes both phases' commands low, so that the normal commutations put Q3 and Q4 on, then resets Q1, Q2 and Q3, and resets Q4 once the inductor current has died out of Q3's body diode, with every set held off. The stage then sits with all four switches off and the output is left to the load. With the inductor current negative when EN falls (a load that feeds 200 mA into the output), all four were off within 39 to 69 ns and no switch saw more than 2.85 V (`enable_stop` at iload = -0.2, tt, slow and fast). Q4 waits because the flying domain's shifters misbehave while CFN sits below PGND (design notes, Flying shifters with CFN below PGND), so the 100 ns turn-off of the enable_stop row is met for Q1 to Q3 only and the row is open in `signoff/pending`. The error amplifier holds VC at AGND while RUN is low and keeps its integrator's state, and a current that it injects into its summing node keeps the loop balanced at the present output. When RUN returns, that current falls off and the output ramps back to 1.2 V, at about 25 to 35 mV/us from 0.8 V: after 20 us off at 200 mA it was within 1 % of 1.2 V 17.8 us (tt) and 16.8 us (fast) after EN rose, peaking at 1.207 V, while at slow, where both duties sat at their 0.89 limit for much of the ramp, the output came within 1 % only 19.05 us after EN rose and went on rising, to 1.2196 V when the 21 us run ended (`release`, signoff sim on the schematic; open in `signoff/pending`, design notes, Release at slow held by the duty limit). A soft start whose target stops while a duty is at its limit took the overshoot away at slow, but the output was then only at 1.190 V when the run ended, and it was not taken (design notes, Soft start held at the duty limit). A soft start at twice that rate overshot by 32 to 55 mV in 18 us release runs (still rising at slow when the run ended), because the integrator winds up by the duty that the charge current takes and unwinds only with the output above 1.2 V (design notes, Faster soft start). A load release from 200 to 30 mA with a 1 us edge peaks at 1.213 to 1.228 V and settles within 1 % in at most 7.5 us (`load_release` at tt, slow and fast, signoff sim on the schematic). Without a clock the watchdog in each ramp starts the turn-off about 720 ns after the last edge (200 to 235 ns after the first missing one; 561 to 889 ns over devices, VCTL, temperature and capacitor corners in block decks of the ramp), and the next edge restarts it. After a lost clock the output recovers too slowly and the commutation that ends the pulses puts up to 3.14 V on Q2, both open in `signoff/pending`. At power-up the shifters' cascodes come from a VIN/2 divider and each shifter latch comes up off, so with EN low every switch stays off from the first volt of VIN, whichever of VIN and VCTL comes first, and VCTL rising with EN low runs the same turn-off sequence. With CF and the output empty, Q1 still blocks VIN less a diode drop while VIN rises, 3.1 to 3.3 V at 3.6 V, which is over the 3.0 V stress limit and open in `signoff/pending` (design notes, Switch stress at power-up).
 
 The loop sets VCF = VIN - VT, and `vt_string` makes VT = VIN (57 - k)/114 for code k, so VCF = VIN (57 + k)/114. Code 000 gives VIN/2 and each step adds VIN/114 (29 mV at 3.3 V). These are design values, and the DC balance bench checks code 100 (row `vcf_code_step`). At code 111 and VIN 3.6 V, Q2 and Q3 block VCF (2.02 V) plus a diode drop plus ringing, and the largest abs(Vds) read 3.002 V at slow against the 3.0 V limit (2.94 V at tt, 2.92 V at fast), so code 111 is not cleared for use at 3.6 V. Code 111 at lower inputs has not been run. The code selection logic is to keep it out of use there, and until then the row stands open in `signoff/pending`.
 
