@@ -123,6 +123,23 @@ def counts(run):
             sum(status.startswith("not measured") for status in statuses)]
 
 
+def circuits(commit, changed):
+    """The sentence that names the circuits that were run: the commit and any uncommitted files under cells and
+    benches."""
+    return (f"The circuits are those of commit {commit}. "
+            + ("The work tree had no uncommitted changes under cells or benches." if not changed else
+               "These files under cells and benches had uncommitted changes and were run as they stood: "
+               + ", ".join(f"``{path}``" for path in changed) + "."))
+
+
+def unmeasured(faults):
+    """The list of rows that were not measured, as (label, row, reason), with signoff's reason; none if empty."""
+    if not faults:
+        return []
+    return (["Rows that were not measured, with signoff's reason:", ""]
+            + [f"- {label} {name}: {escaped(reason)}" for label, name, reason in faults] + [""])
+
+
 def render(runs, corners, commit, changed, seconds):
     text = ["Crossings of the specification's ranges", "=" * 39, ""]
     text += [
@@ -161,10 +178,7 @@ def render(runs, corners, commit, changed, seconds):
         "Runs",
         "----",
         "",
-        f"The circuits are those of commit {commit}. "
-        + ("The work tree had no uncommitted changes under cells or benches." if not changed else
-           "These files under cells and benches had uncommitted changes and were run as they stood: "
-           + ", ".join(f"``{path}``" for path in changed) + "."),
+        circuits(commit, changed),
         f"The {len(runs)} runs took {seconds / 60:.1f} min of wall time, and would take"
         f" {sum(run.seconds for run in runs) / 60:.1f} min one after another.",
         "The exit status is that of ``signoff sim``, which is 0 only when every run completed and every binding",
@@ -182,11 +196,20 @@ def render(runs, corners, commit, changed, seconds):
         text += table(["Testbench", "Row", "Limit", "Worst", "Unit", "Where", "Status"],
                       [[run.bench, row["Row"], row["Limit"], row["Worst"], row["Unit"], row["Where"], row["Status"]]
                        for run in here for row in run.rows])
-        faults = [(run, name, reason) for run in here for name, reason in run.faults]
-        if faults:
-            text += ["Rows that were not measured, with signoff's reason:", ""]
-            text += [f"- {run.bench} {name}: {escaped(reason)}" for run, name, reason in faults] + [""]
+        text += unmeasured([(run.bench, name, reason) for run in here for name, reason in run.faults])
     return "\n".join(text)
+
+
+def load_out(out):
+    """What a make target left in its folder: the runs of its commands, the commit, the files under cells and
+    benches that were changed, and the wall time in seconds."""
+    commands = [line for line in read(out / "commands").splitlines() if line.strip()]
+    if not commands:
+        raise RecordError(f"{out / 'commands'}: no command")
+    runs = [load_run(command, out) for command in commands]
+    commit = read(out / "commit").strip()
+    changed = [line[3:] for line in read(out / "changed").splitlines() if line.strip()]
+    return runs, commit, changed, int(read(out / "seconds"))
 
 
 def main(argv=None):
@@ -196,20 +219,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        commands = [line for line in read(args.out / "commands").splitlines() if line.strip()]
-        if not commands:
-            raise RecordError(f"{args.out / 'commands'}: no command")
-        runs = [load_run(command, args.out) for command in commands]
-        config = Path(shlex.split(commands[0])[2])
+        runs, commit, changed, seconds = load_out(args.out)
+        config = Path(shlex.split(runs[0].command)[2])
         try:
             corners = tomllib.loads(read(config)).get("corner", [])
         except tomllib.TOMLDecodeError as error:
             raise RecordError(f"{config}: {error}") from None
         names = {run.crossing for run in runs}
         corners = [corner for corner in corners if corner.get("name") in names]
-        commit = read(args.out / "commit").strip()
-        changed = [line[3:] for line in read(args.out / "changed").splitlines() if line.strip()]
-        seconds = int(read(args.out / "seconds"))
         text = render(runs, corners, commit, changed, seconds)
     except KeyError as error:
         print(f"crossing_record: a crossing without {error}; {args.doc} was not written", file=sys.stderr)

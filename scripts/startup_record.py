@@ -6,7 +6,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from crossing_record import RecordError, escaped, load_run, read, table
+from crossing_record import RecordError, circuits, escaped, load_out, read, table, unmeasured
 
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 FIGURES = [
@@ -59,10 +59,7 @@ def render(runs, found, commit, changed, seconds):
         "Runs",
         "----",
         "",
-        f"The circuits are those of commit {commit}. "
-        + ("The work tree had no uncommitted changes under cells or benches." if not changed else
-           "These files under cells and benches had uncommitted changes and were run as they stood: "
-           + ", ".join(f"``{path}``" for path in changed) + "."),
+        circuits(commit, changed),
         f"The {len(runs)} runs took {seconds / 60:.1f} min of wall time, three at a time, on the schematic with the",
         "balance core extracted. The commands, from the project's root with ``.venv/bin`` first on PATH:",
         "",
@@ -84,10 +81,7 @@ def render(runs, found, commit, changed, seconds):
     text += table(["Corner", "Row", "Limit", "Worst", "Unit", "Status"],
                   [[run.crossing, row["Row"], row["Limit"], row["Worst"], row["Unit"], row["Status"]]
                    for run in runs for row in run.rows])
-    faults = [(run, name, reason) for run in runs for name, reason in run.faults]
-    if faults:
-        text += ["Rows that were not measured, with signoff's reason:", ""]
-        text += [f"- {run.crossing} {name}: {escaped(reason)}" for run, name, reason in faults] + [""]
+    text += unmeasured([(run.crossing, name, reason) for run in runs for name, reason in run.faults])
     return "\n".join(text)
 
 
@@ -98,14 +92,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        commands = [line for line in read(args.out / "commands").splitlines() if line.strip()]
-        if not commands:
-            raise RecordError(f"{args.out / 'commands'}: no command")
-        runs = [load_run(command, args.out) for command in commands]
+        runs, commit, changed, seconds = load_out(args.out)
         found = {run.crossing: figures(Path(shlex.split(run.command)[-1])) for run in runs}
-        commit = read(args.out / "commit").strip()
-        changed = [line[3:] for line in read(args.out / "changed").splitlines() if line.strip()]
-        seconds = int(read(args.out / "seconds"))
         text = render(runs, found, commit, changed, seconds)
     except (RecordError, ValueError) as error:
         print(f"startup_record: {error}; {args.doc} was not written", file=sys.stderr)
