@@ -318,7 +318,7 @@ The changes for rows 33 to 36 were read by a reviewer who had no part in them, b
      - The injected current stopped at 5.4 uA (slow), 6.1 uA (tt) and 6.6 uA (fast), because its gate cannot go below the input pair's tail, and 8 uA holds an empty output. From 0 V, VC went to 1.13 V within 0.2 us at tt and the averaged inductor current peaked at 0.93 A.
      - serious
      - The injection resistor went from 30 to 15 kOhm and its device from 2 to 4 um.
-     - The averaged decks of the design notes. The full start-up from empty is not yet a bench.
+     - The averaged decks of the design notes. The start-up from empty is now ``make startup`` (Start-up from empty, Runs), where the output overshoots to 1.275 to 1.599 V because the loop starts from an empty C1 at the duty limit (design notes, Start-up from empty at the duty limit); the injection's range there has not been read out separately.
    * - 33.5
      - Every disable now leaves Q1 and Q4 off, which lets the Q1 reservoir's refresh pair drain the reservoir into CFN. VIN - vres1 rose from 1.72 to 1.94 V at tt and from 1.86 to 2.34 V at fast within 1 us, and CFN floated to 0.75 V.
      - minor
