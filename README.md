@@ -102,9 +102,9 @@ Open, and listed in `signoff/pending`: the behavioural model, the code selection
 
 ### Cost of the sign-off
 
-The whole run of commit 90731e2, which added the mode benches, did not pass: its three `release` runs hit signoff's 30-minute time-out under the load of the whole run, `make test` took 72 minutes 10 seconds, and its CPU time could not be summed. The release bench now asks for 60 minutes, which has not been run yet. The figures below are those of commit 3b86cbe.
+The last whole run, `.ci/run` on a clean clone of commit e496dad (8 cores, empty HOME), exited 0: hamfly ended SIGNOFF OPEN with every failing row in `signoff/pending`, and balance_core SIGNOFF PASS. It took 101 minutes 52 seconds for `make test` and 750.7 CPU-minutes of ngspice over 409 runs, against 40 minutes and 200 CPU-minutes, both far over and listed in `signoff/pending`. Three start-up runs of `make startup`, and then two start-up runs and one long diagnostic transient, ran on the same machine through most of it, so both figures are higher than a quiet machine would give (a converter run cost 16.6 CPU-minutes on average here, against 8.6 in the run of 3b86cbe below). By bench: the 13 converter runs 215.7 CPU-minutes, the three load steps 133.8, the three releases 108.7, the three balance steps 104.1, the three load releases 78.8, `clock_loss` 38.4, the six `enable_stop` runs 33.5, the 90 samples of `ramp_mismatch` 15.9 and the rest 21.8. The mode benches (`release`, `load_release`, `clock_loss`, `enable_stop`, `power_up` and `enable_low`) take 275 of the 751; the releases and load releases, 20 us or more of converter each, are most of that.
 
-That run took 232.8 CPU-minutes of ngspice over 388 runs, and `make test` took 34 minutes 25 seconds on 8 cores. The wall time is inside its 40 minutes; the CPU time is over its goal of 200 CPU-minutes, and the cost is listed in `signoff/pending`. The ten converter runs cost 7.8 to 9.6 minutes each (86.1 in all), the three load steps 22.7 to 24.6 (71.8), the three balance steps 16.9 to 19.3 (53.6), the 90 samples of `ramp_mismatch` 11.5, and everything else 9.8. Two earlier whole runs of the same sources, on commits that were lost before they landed (ac10d88 and 32920c4), gave the same figure in every row but took 268.2 CPU-minutes and 40 minutes 4 seconds, and 241.0 CPU-minutes and 35 minutes 7 seconds: the CPU time of one deck moves by about 15 % with the load of the machine (a converter run at slow and 200 mA took 6.6 CPU-minutes with four other runs beside it and 10.4 in the run of ac10d88). Against commit 71a1e4e (213.0 CPU-minutes, 33 minutes) the new mismatch row over the ramps and comparators adds about 11 CPU-minutes, and the transients cost more since the power stage's commutation order came in, by a part that the load of the machine blurs. Each transient simulates a two-period first run (1 us) and then 7 us (converter), 20 us (load step) or 15 us (balance step), and a period holds at least 2083 points at the 0.24 ns maximum step and about 1200 more in its edge events. The whole runs so far took 706 CPU-minutes (first circuit), 221, 270 (after the duty limit and the shifter refresh), 213 and 202 (71a1e4e and 300b124, the same circuits), and 241, 268 and now 233 (the same sources). `.ci/run` prints both figures at its end, the CPU time summed from the `rusage` lines of every run log by `scripts/ngspice_cost.py`.
+Before the mode benches, the whole run of commit 3b86cbe took 232.8 CPU-minutes of ngspice over 388 runs, and `make test` took 34 minutes 25 seconds on 8 cores. The wall time is inside its 40 minutes; the CPU time is over its goal of 200 CPU-minutes, and the cost is listed in `signoff/pending`. The ten converter runs cost 7.8 to 9.6 minutes each (86.1 in all), the three load steps 22.7 to 24.6 (71.8), the three balance steps 16.9 to 19.3 (53.6), the 90 samples of `ramp_mismatch` 11.5, and everything else 9.8. Two earlier whole runs of the same sources, on commits that were lost before they landed (ac10d88 and 32920c4), gave the same figure in every row but took 268.2 CPU-minutes and 40 minutes 4 seconds, and 241.0 CPU-minutes and 35 minutes 7 seconds: the CPU time of one deck moves by about 15 % with the load of the machine (a converter run at slow and 200 mA took 6.6 CPU-minutes with four other runs beside it and 10.4 in the run of ac10d88). Against commit 71a1e4e (213.0 CPU-minutes, 33 minutes) the new mismatch row over the ramps and comparators adds about 11 CPU-minutes, and the transients cost more since the power stage's commutation order came in, by a part that the load of the machine blurs. Each transient simulates a two-period first run (1 us) and then 7 us (converter), 20 us (load step) or 15 us (balance step), and a period holds at least 2083 points at the 0.24 ns maximum step and about 1200 more in its edge events. The whole runs so far took 706 CPU-minutes (first circuit), 221, 270 (after the duty limit and the shifter refresh), 213 and 202 (71a1e4e and 300b124, the same circuits), and 241, 268 and now 233 (the same sources). `.ci/run` prints both figures at its end, the CPU time summed from the `rusage` lines of every run log by `scripts/ngspice_cost.py`.
 
 ## Pins
 
