@@ -96,7 +96,7 @@ The DDA gain at fast stays below the plan's 20 to 40. The CF error and the balan
 
 `make crossings` runs `signoff sim` on each block's shortest bench at four crossings of the specification's ranges (slow and hot, fast and hot at low supply, and each device corner with the other's passives), outside CI, and signoff judges every row there. Its last run, recorded in `doc/crossings.rst`, was made on the circuits of commit 6c8d492, whose soft start charged twice as fast as the present one (no crossing run releases EN), and took 75.7 minutes of wall time three runs at a time. Of its 40 runs 11 exited 1: `enable_stop` (Q4 off 275 to 319 ns after EN) and `power_up` (3.10 to 3.28 V on Q1) at every crossing, the two rows already open at tt, slow and fast, and `ramp_mismatch` at three crossings, where four of its 90 samples gave no value (two stopped with "timestep too small" at the IBIAS node, two lost a pulse-width measure), so the mismatch row is unjudged there. Every other binding row was met, the efficiency row at slow and hot among them; the efficiency stretch row missed at three crossings (76.3 to 79.3 % at 200 mA).
 
-`make startup` starts the converter from empty (CF, COUT, both reservoirs and the inductor) at tt, slow and fast, with EN rising 12 us after VIN begins to rise and a resistor that draws 200 mA at 1.2 V. Its run on the circuits of commit bcf6464 (schematic; Start-up from empty, Runs) did not start safely. With EN low every switch stayed at or under 2.88 V at tt and slow and reached 3.27 V at fast, the power-up row that is already open. CF was empty when switching began, and the switches then saw 4.38 to 5.12 V. The output overshot: to 1.275 V at fast, where it was within 1 % of 1.2 V 25.0 us after EN, and to 1.552 V (tt) and 1.599 V (slow), read from the runs' waveforms, where it had not settled when the runs ended 49 us after EN. The loop starts from an empty integrator at the duty limit and winds up while the soft start's target runs ahead of the output (design notes, Start-up from empty at the duty limit). The CF precharge and a preset integrator are the remedies, and the start-up is open in `signoff/pending`.
+`make startup` starts the converter from empty (CF, COUT, both reservoirs and the inductor) at tt, slow and fast, with EN rising 12 us after VIN begins to rise and a resistor that draws 200 mA at 1.2 V. Its run on the circuits of commit bcf6464 (schematic; Start-up from empty, Runs) did not start safely. With EN low every switch stayed at or under 2.88 V at tt and slow and reached 3.27 V at fast, the power-up row that is already open. CF was empty when switching began, and the switches then saw 4.38 to 5.12 V. The output overshot: to 1.275 V at fast, where it was within 1 % of 1.2 V 25.0 us after EN, and to 1.552 V (tt) and 1.599 V (slow), read from the runs' waveforms, where it had not settled when the runs ended 49 us after EN. The loop starts from an empty integrator at the duty limit and winds up while the soft start's target runs ahead of the output (design notes, Start-up from empty at the duty limit). Holding the soft start's target while a duty is at its limit kept the output at 1.230 V (tt) and 1.211 V (slow) in start-up runs on a clone with that change (signoff sim, schematic), but it is not in the circuits: it costs the release at slow its settling row and has not had a whole sign-off. The CF precharge and a preset integrator are the remedies still to build, and the start-up is open in `signoff/pending`.
 
 Open, and listed in `signoff/pending`: the behavioural model, the code selection logic with its flow, CF precharge and the overshoot of a start-up from empty, the remaining planted faults and the datasheet; the 100 ns turn-off of Q4 with current flowing, the switch stress at power-up with CF and the output empty, the turn-off time, stress and recovery after a lost clock, the settling of a release at slow, where the duty sits at its limit, a release from a stale integrator state, and the stress at code 111 and 3.6 V; the EN-low drain of the Q1 reservoir; two rising edges together, which the commutation order does not handle yet, and the refresh after a very short pulse; the crossings' runs that failed and their rerun on the present circuits; and the cost of the sign-off below.
 
