@@ -2,7 +2,6 @@
 """Write doc/startup.rst from the tables, logs and figures that signoff sim left for make startup."""
 import argparse
 import re
-import shlex
 import sys
 from pathlib import Path
 
@@ -93,7 +92,7 @@ def main(argv=None):
 
     try:
         runs, commit, changed, seconds = load_out(args.out)
-        found = {run.crossing: figures(Path(shlex.split(run.command)[-1])) for run in runs}
+        found = {run.crossing: figures(run.folder) for run in runs}
         text = render(runs, found, commit, changed, seconds)
     except (RecordError, ValueError) as error:
         print(f"startup_record: {error}; {args.doc} was not written", file=sys.stderr)
