@@ -140,10 +140,10 @@ Release at slow held by the duty limit
    The release run was made 1 us longer, so that it ends 21 us after EN rises and can judge a settling at the 20 us limit. At slow (signoff sim, commit c3a8aa4) the output, averaged over its ripple, came within 1 % of 1.2 V 19.05 us after EN rose, left that band upward 20.42 us after it, and was at 1.2196 V and still rising at 15 mV/us when the run ended. A copy of the first 13 us of that run with the loop's nodes saved (outside the benches) shows why. From 9 us on both duties sat at the blanking limit of 0.89, with VTH1 at 0.465 to 0.475 V above the ramp's top, and the inductor current at 0.47 to 0.50 A raised the output at 27 mV/us; SUM stayed at VREF, so the soft start's target rose just as fast and no error reached the loop. At VIN 3.0 V, -20 C and ss devices the stage then loses about 3.6 Ohm ((0.89 x 3.0 V - 0.93 V) / 0.47 A), twice the 1.74 Ohm of the averaged deck at tt, which did not saturate at slow and settled in 17.5 us. With the duty at its limit VC went on rising (0.35 to 0.37 V), and the integrator gives that back only through the top resistor with the output above 1.2 V. A soft start whose rate stays under what the stage can give at slow, or that stops the target while the duty is at its limit, is the change left to try; the rows stay open in ``signoff/pending``.
 
 Soft start held at the duty limit
-   The second of those changes was tried. Each PWM comparator got a flag, a latch that is open while its blanking is high and holds from the blanking's fall, so that it stays high for a whole period when the blanking cut the pulse, and the error amplifier took about 0.3 uA per flagged phase from the soft start's gate, more than the 170 nA that charges it, so that the target stops while a duty is at its limit. In the first runs a flag latch that settled high in the operating point emptied the soft start's gate before the first period and stopped the converter at fast in the start run of clock_loss, so the operating point then set both latches low. Release runs (signoff sim on a clone of commit bcf6464 with the change, schematic) gave 18.30 us to within 1 % at tt, peaking at 1.209 V, and 17.56 us at fast, peaking at 1.203 V, 0.5 to 0.8 us later than without it. At slow the overshoot was gone (peak 1.194 V), but the post gave no value: the output, averaged over 500 ns, entered the band only 20.58 us after EN rose and was at 1.190 V, still rising at 15 mV/us, when the run ended 21 us after EN. clock_loss at slow and fast gave the same figures as before (-87.5 and -73.9 mV, 2.854 and 3.141 V). The run shows why the limit is still missed. For the first 3 us after EN the output fell from 0.784 to 0.776 V while VC came back from AGND, and from 4 us on it rose at the 26 to 27 mV/us that the stage gives at the duty limit at slow, so the 0.41 V from 0.78 V to the band takes 15 us after those 3 us, and the approach into the band adds the rest. Holding the target trades the overshoot for time, which the slow corner does not have. The change was not taken. The restart's 3 us are the lever left: a VC preset to the duty that matches the output when RUN returns, which the release from a stale integrator (``signoff/pending``) needs too, and which is not built.
+   The second of those changes was tried. Each PWM comparator got a flag, a latch that is open while its blanking is high and holds from the blanking's fall, so that it stays high for a whole period when the blanking cut the pulse, and the error amplifier took about 0.3 uA per flagged phase from the soft start's gate, more than the 170 nA that charges it, so that the target stops while a duty is at its limit. In the first runs a flag latch that settled high in the operating point emptied the soft start's gate before the first period and stopped the converter at fast in the start run of clock_loss, so the operating point then set both latches low. Release runs (signoff sim on a clone of commit bcf6464 with the change, schematic) gave 18.30 us to within 1 % at tt, peaking at 1.209 V, and 17.56 us at fast, peaking at 1.203 V, 0.5 to 0.8 us later than without it. At slow the overshoot was gone (peak 1.194 V), but the post gave no value: the output, averaged over 500 ns, entered the band only 20.58 us after EN rose and was at 1.190 V, still rising at 15 mV/us, when the run ended 21 us after EN. clock_loss at slow and fast gave the same figures as before (-87.5 and -73.9 mV, 2.854 and 3.141 V). The run shows why the limit is still missed. For the first 3 us after EN the output fell from 0.784 to 0.776 V while VC came back from AGND, and from 7 us on it rose at the 25 to 27 mV/us that the stage gives at the duty limit at slow, so the 0.41 V from 0.78 V to the band takes 15 us after those 3 us, and the approach into the band adds the rest. Holding the target trades the overshoot for time, which the slow corner does not have. The change was not taken. The restart's 3 us are the lever left: a VC preset to the duty that matches the output when RUN returns, which the release from a stale integrator (``signoff/pending``) needs too, and which is not built.
 
 Start-up from empty at the duty limit
-   ``make startup`` (doc/startup.rst, signoff sim on the circuits of commit bcf6464, schematic) starts the converter with CF, COUT, both reservoirs and the inductor empty and EN rising 12 us after VIN begins to rise. At fast the output came within 1 % of 1.2 V 25.0 us after EN rose but peaked at 1.275 V, over the 1.26 V limit. At tt and slow it peaked at 1.552 V (32.0 us after EN) and 1.599 V (39.8 us), and had not settled when the runs ended 49 us after EN, so their posts gave no value (the peaks are read from the waveforms that the runs wrote; at slow CF was still 0.40 V above VIN/2 at the end). With CF empty at EN (1.50 to 1.80 V below VIN/2) the switches saw 4.38 to 5.12 V once switching began, which is the CF precharge's to remove. A copy of the first 30 us of the tt deck with the loop's nodes saved (ngspice on the deck that signoff wrote, outside the benches) shows why the output ran through 1.2 V. C1 comes up empty at power-up, so the integrator's held state is VC at SUM's level: 0.25 us after EN VC was at 0.79 V, above the ramp's top, VTH1 and VTH2 went to the 1.2 V rail, and both duties sat at the blanking limit from the first period. From there the output rose at 53 mV/us with 0.44 to 0.67 A in the inductor, what the stage gives at its limit, while the soft start's target, which from an empty output rises faster than near 0.8 V, ran ahead: SUM fell from VREF to 0.74 V and VC sat at 1.15 V for the whole ramp, so the integrator was wound up when the output reached 1.2 V. This is the stale integrator of the design review's row 33.3 at its worst, together with the duty limit of the release at slow. A VC and C1 preset to the duty that matches the output, and a target that waits while a duty is at its limit (the change of the note above, which is not taken), are the levers; neither is in the circuits that ran. The second was then run: ``signoff sim`` of ``benches/startup.toml`` at tt and slow on a clone of commit bcf6464 with the target held at the duty limit (schematic) met the output row, peaking at 1.230 V (tt) and 1.211 V (slow), and settled within 1 % 44.8 us (tt) and 46.1 us (slow) after EN, with CF 2.7 and 0.5 mV from VIN/2 at the end; the switch and CF rows failed as before (4.44 and 4.42 V, CF empty at EN). So the held target removes the start-up overshoot, at the cost of 0.5 to 0.8 us on every release and the release at slow's settling row (20.58 us against 20). It is not in the circuits yet: taking it changes the comparators' and the amplifier's pins and needs the whole sign-off, which was not run with it.
+   ``make startup`` (Start-up from empty, Runs: signoff sim on the circuits of commit bcf6464, schematic) starts the converter with CF, COUT, both reservoirs and the inductor empty and EN rising 12 us after VIN begins to rise. At fast the output came within 1 % of 1.2 V 25.0 us after EN rose but peaked at 1.275 V, over the 1.26 V limit. At tt and slow it peaked at 1.552 V (32.0 us after EN) and 1.599 V (39.8 us), and had not settled when the runs ended 49 us after EN, so their posts gave no value (the peaks are read from the waveforms that the runs wrote; at slow CF was still 0.40 V above VIN/2 at the end). With CF empty at EN (1.50 to 1.80 V below VIN/2) the switches saw 4.38 to 5.12 V once switching began, which is the CF precharge's to remove. A copy of the first 30 us of the tt deck with the loop's nodes saved (ngspice on the deck that signoff wrote, outside the benches) shows why the output ran through 1.2 V. C1 comes up empty at power-up, so the integrator's held state is VC at SUM's level: 0.25 us after EN VC was at 0.79 V, above the ramp's top, VTH1 and VTH2 went to the 1.2 V rail, and both duties sat at the blanking limit from the first period. From there the output rose at 53 mV/us with 0.44 to 0.67 A in the inductor, what the stage gives at its limit, while the soft start's target ran ahead: SUM fell from VREF to 0.74 V and VC sat at 1.15 V for as long as that run lasted (18 us after EN, the output then at 0.84 V), so the integrator was winding up the whole way that it saw; the run did not reach 1.2 V. This is the stale integrator of the design review's row 33.3 at its worst, together with the duty limit of the release at slow. A VC and C1 preset to the duty that matches the output, and a target that waits while a duty is at its limit (the change of the note above, which is not taken), are the levers; neither is in the circuits that ran. The second was then run: ``signoff sim`` of ``benches/startup.toml`` at tt and slow on a clone of commit bcf6464 with the target held at the duty limit (schematic) met the output row, peaking at 1.230 V (tt) and 1.211 V (slow), and settled within 1 % 44.8 us (tt) and 46.1 us (slow) after EN, with CF 2.7 and 0.5 mV from VIN/2 at the end; the switch and CF rows failed as before (4.44 and 4.42 V, CF empty at EN). So the held target removes the start-up overshoot, at the cost of 0.5 to 0.8 us on every release and the release at slow's settling row (20.58 us against 20). It is not in the circuits yet: taking it changes the comparators' and the amplifier's pins and needs the whole sign-off, which was not run with it.
 
 Converter testbenches
 ---------------------
